@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist test pytest signoff pulse noise-breakdown trim-sweep sizing clean
+.PHONY: all netlist test pytest signoff pulse noise-breakdown trim-sweep sizing crossings clean
 
 all: netlist
 
@@ -44,6 +44,10 @@ trim-sweep: netlist
 
 sizing:
 	python3 -m topcsa.sizing
+
+# RECORDS OUTSIDE CI
+crossings: netlist
+	python3 crossings/run.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,37 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("crossings_run", Path(__file__).resolve().parent.parent / "crossings" / "run.py")
+run = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(run)
+
+OUTPUT = """pulse sf_27: peak_mv=488.75, peak_time_us=0.98756, baseline_mv=297.88
+row function_tt, met on the schematic: 488.749 mV (at least 450, at most 550) at sf_27
+row function, missed on the schematic: 688.7 mV (at least 350, at most 650) at sf_27
+Not a sign-off.
+"""
+
+
+def test_figures_and_rows_are_read():
+    values, rows = run.parse(OUTPUT, "pulse", "sf_27")
+    assert values == {"peak_mv": 488.75, "peak_time_us": 0.98756, "baseline_mv": 297.88}
+    assert len(rows) == 2 and "missed" in rows[1]
+
+
+def test_another_corner_gives_no_figures():
+    with pytest.raises(run.CrossingError, match="no figures"):
+        run.parse(OUTPUT, "pulse", "fs_27")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(run.CrossingError, match="not a figure"):
+        run.parse("pulse sf_27: peak_mv=4x8, baseline_mv=1\n", "pulse", "sf_27")
+    with pytest.raises(run.CrossingError, match="not a figure"):
+        run.parse("pulse sf_27: peak_mv\n", "pulse", "sf_27")
+
+
+def test_empty_output_fails():
+    with pytest.raises(run.CrossingError):
+        run.parse("", "pulse", "sf_27")
