@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist test pytest signoff pulse noise-breakdown trim-sweep sizing clean
+.PHONY: all netlist test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep sizing clean
 
 all: netlist
 
@@ -38,6 +38,12 @@ pulse: netlist
 
 noise-breakdown: netlist
 	signoff sim signoff/topcsa.toml noise_breakdown --corner $(CORNER)
+
+reset-device: netlist
+	python3 -m topcsa.noise --reset-device --netlist build/xschem/csa.spice --folder build/reset_device
+
+loop-steps: netlist
+	signoff sim signoff/topcsa.toml loop_steps --corner $(CORNER) --samples 0
 
 trim-sweep: netlist
 	signoff sim signoff/topcsa.toml trim_sweep --corner $(CORNER)

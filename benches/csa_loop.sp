@@ -22,11 +22,11 @@ iprobe 0 ing dc 0 ac {inject}
 
 .control
 save v(in) v(ing) i(vprobe)
-ac dec 40 1k 10g
+ac dec 40 10m 10g
 let tvolt = -v(in)/v(ing)
 alterparam inject=1
 reset
-ac dec 40 1k 10g
+ac dec 40 10m 10g
 let tcur = i(vprobe)/(1-i(vprobe))
 let loop = (ac1.tvolt*tcur-1)/(ac1.tvolt+tcur+2)
 let tr = real(loop)

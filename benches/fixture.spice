@@ -1,7 +1,7 @@
 * topcsa channel fixture: supplies, bench current, detector, test pulse, pins and load
 
 .param vdd=1.8 vstart=1 cdet=5p ileak=1n ptrim=3 gtrim=3
-.param qdet=0 tdet=20u qtp=0 ttp=20u ctest=100f tpen0=1 ten=1
+.param qdet=0 tdet=20u qtp=0 ttp=20u ctest=100f tpen0=1 ten=1 tpw=1 vtprate=1e3
 
 * SUPPLIES
 * vstart = 0 ramps the supply up from zero in 10 us.
@@ -27,8 +27,9 @@ vmark mark 0 pulse(0 1 {tdet} 1n 1n 1n 1)
 xdpad vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6
 
 * TEST PULSE
-* vtp rests at vdd and falls by qtp/ctest through 50 ohm with 10 ns edges.
-vtps vtps 0 pulse({vdd} {vdd-qtp*1e-15/ctest} {ttp} 10n 10n 1 2)
+* vtp rests at vdd and falls by qtp/ctest through 50 ohm with a 10 ns edge. It returns tpw later at vtprate (V/s),
+* slowly because a rising plate injects positive charge that only the leakage can remove.
+vtps vtps 0 pulse({vdd} {vdd-qtp*1e-15/ctest} {ttp} 10n {max(qtp*1e-15/ctest/vtprate, 10n)} {tpw} {2*tpw+1})
 rtp vtps vtp 50
 vtpen tpens 0 pulse({tpen0*vdd} {vdd} {ten} 10n 10n 1 2)
 rtpen tpens tp_en 1k

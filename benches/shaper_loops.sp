@@ -35,12 +35,12 @@ set wr_vecnames
 * OTA1
 alterparam v1inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tvolt = -v(pz)/v(pzs)
 alterparam v1inj=0
 alterparam i1inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tcur = i(vprobe1)/(1-i(vprobe1))
 let loop = (ac1.tvolt*tcur-1)/(ac1.tvolt+tcur+2)
 let tr = real(loop)
@@ -51,12 +51,12 @@ wrdata ota1_loop.txt tr ti
 alterparam i1inj=0
 alterparam v2inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tvolt = -v(sum)/v(sums)
 alterparam v2inj=0
 alterparam i2inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tcur = i(vprobe2)/(1-i(vprobe2))
 let loop = (ac3.tvolt*tcur-1)/(ac3.tvolt+tcur+2)
 let tr = real(loop)
@@ -67,12 +67,12 @@ wrdata ota2_loop.txt tr ti
 alterparam i2inj=0
 alterparam v3inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tvolt = -v(bn2)/v(bn2g)
 alterparam v3inj=0
 alterparam i3inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tcur = i(vprobe3)/(1-i(vprobe3))
 let loop = (ac5.tvolt*tcur-1)/(ac5.tvolt+tcur+2)
 let tr = real(loop)
@@ -83,12 +83,12 @@ wrdata buffer_loop.txt tr ti
 alterparam i3inj=0
 alterparam v4inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tvolt = -v(bn1)/v(bn1g)
 alterparam v4inj=0
 alterparam i4inj=1
 reset
-ac dec 40 1k 1g
+ac dec 40 10m 1g
 let tcur = i(vprobe4)/(1-i(vprobe4))
 let loop = (ac7.tvolt*tcur-1)/(ac7.tvolt+tcur+2)
 let tr = real(loop)

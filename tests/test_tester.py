@@ -66,12 +66,15 @@ def test_noise_totals_are_read_and_garbage_refused():
 
 def test_noise_blocks_by_instance_name():
     assert noise.block_of("r.xdut.xpz.xr1.r0") == "xpz"
-    assert noise.block_of("rshot") == "bench"
+    assert noise.block_of("rshot") == "detector"
+    assert noise.block_of("inoise") == "bench"
 
 
 def test_noise_elements_leave_out_their_parts():
     totals = {"onoise_total": 5.0, "onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3.0,
               "onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.id": 2.9, "onoise_total.m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf": 0.7,
               "onoise_total_r.xdut.xpz.xloop.xr1base.rbody": 2.0, "onoise_total_r.xdut.xpz.xloop.xr1base.rbody_thermal": 2.0,
-              "onoise_total_rshot": 1.0}
-    assert noise.elements(totals, 2.0) == {"m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 1.5, "r.xdut.xpz.xloop.xr1base.rbody": 1.0, "rshot": 0.5}
+              "onoise_total_rshot": 1.0, "onoise_total.d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5": 0.4,
+              "onoise_total.d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5_id": 0.4, "onoise_total.d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5_rs": 0.01}
+    assert noise.elements(totals, 2.0) == {"m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 1.5, "r.xdut.xpz.xloop.xr1base.rbody": 1.0, "rshot": 0.5,
+                                           "d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5": 0.2}

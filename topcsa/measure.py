@@ -115,10 +115,18 @@ def inl_pct(charges, peaks):
     return float(100 * np.max(np.abs(peaks - (slope * charges + offset))) / full)
 
 
-def phase_margin(frequency, loop):
-    """Least phase margin in degrees over the frequencies where the loop gain magnitude falls through 1, and the first such frequency.
+# A loop gain whose dominant pole lies below the sweep can't be told from an inverted one, so its bench must
+# start the sweep low enough that T is nearly real there.
+LOW_PHASE_LIMIT = 45.0  # degrees from the positive real axis
 
-    The phase is unwrapped from the lowest frequency and taken there within -180 to 180 degrees.
+
+def loop_margins(frequency, loop):
+    """Phase margin, gain margin and least return difference |1 + T| of a loop gain T over a sweep.
+
+    The phase margin is the least over the frequencies where |T| falls through 1, and unity_hz the first of them.
+    The gain margin is the least over the frequencies where the phase passes an odd multiple of 180 degrees, and
+    None where it never does in the sweep. A loop whose T is not positive with |T| above 1 at the lowest frequency
+    is refused.
     """
     frequency, loop = np.asarray(frequency, float), np.asarray(loop, complex)
     if len(frequency) < 3 or len(frequency) != len(loop) or np.any(np.diff(frequency) <= 0):
@@ -128,6 +136,10 @@ def phase_margin(frequency, loop):
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round(phase[0] / 360)
+    if magnitude[0] <= 1 or abs(phase[0]) > LOW_PHASE_LIMIT:
+        raise MeasureError(f"the loop gain at {frequency[0]:.4g} Hz is {magnitude[0]:.4g} at {phase[0]:.1f} degrees, "
+                           f"not positive and above 1 (an inverted probe, positive feedback, or a sweep that starts too high)")
+
     falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if not len(falls):
         raise MeasureError("the loop gain never falls through 1 in the sweep")
@@ -136,7 +148,70 @@ def phase_margin(frequency, loop):
         share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
         crossings.append(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
         margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
-    return float(min(margins)), float(crossings[0])
+
+    turns = np.floor((phase + 180) / 360)
+    passes = np.nonzero(turns[:-1] != turns[1:])[0]
+    gains, gain_frequencies = [np.inf], [None]
+    for index in passes:
+        boundary = 360 * max(turns[index], turns[index + 1]) - 180
+        share = (boundary - phase[index]) / (phase[index + 1] - phase[index])
+        gains.append(-20 * (np.log10(magnitude[index]) + share * np.log10(magnitude[index + 1] / magnitude[index])))
+        gain_frequencies.append(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+    worst = int(np.argmin(gains))
+    return {"pm_deg": float(min(margins)), "unity_hz": float(crossings[0]), "gm_db": None if worst == 0 else float(gains[worst]),
+            "gain_crossing_hz": None if worst == 0 else float(gain_frequencies[worst]), "min_return_difference": float(np.min(np.abs(1 + loop)))}
+
+
+def phase_margin(frequency, loop):
+    """Least phase margin in degrees and the first unity-gain frequency, as loop_margins gives them."""
+    margins = loop_margins(frequency, loop)
+    return margins["pm_deg"], margins["unity_hz"]
+
+
+def step_overshoot(time, signal, start, fit_start, fit_stop, settle=1e-6):
+    """Overshoot in % of a small step that begins at start, and the step's size, in either direction.
+
+    The settled level is a quadratic fitted from fit_start to fit_stop and carried back to the extreme, so that a
+    slow droop after the step (the CSA's reset) is not read as overshoot. The size is that level at start.
+    """
+    baseline = float(np.mean(signal[_window(time, start - settle, start)]))
+    fit = _window(time, fit_start, fit_stop)
+    if fit.sum() < 5:
+        raise MeasureError("too few samples in the settled window of the step")
+    curve = np.polyfit(time[fit] - fit_start, signal[fit], 2)
+    size = float(np.polyval(curve, start - fit_start) - baseline)
+    if abs(size) < 1e-6:
+        raise MeasureError("the step is under 1 uV")
+    direction = 1.0 if size > 0 else -1.0
+    early = np.nonzero((time > start) & (time < fit_start))[0]
+    if len(early) < 2:
+        raise MeasureError("no samples between the step and its settled window")
+    top = early[np.argmax(direction * signal[early])]
+    settled = np.polyval(curve, time[top] - fit_start)
+    beyond = direction * (signal[top] - settled)
+    return {"overshoot_pct": float(max(0.0, 100 * beyond / abs(settled - baseline))), "step": size}
+
+
+def return_shift(time, out, vtp, after=50e-6, settle=1e-6):
+    """Largest distance of out from its baseline while vtp returns to rest after its falling step, and for after s more.
+
+    Also gives the return's mean slope in V/s, from 1% to 99% of the step.
+    """
+    fall = step_time(time, vtp)
+    rest, low = float(vtp[0]), float(vtp.min())
+    baseline = float(np.mean(out[_window(time, fall - settle, fall)]))
+    height = rest - low
+    late = time > fall
+    begin = np.nonzero(late & (vtp > low + 0.01 * height) & (time > time[np.argmin(vtp)]))[0]
+    if not len(begin):
+        raise MeasureError("vtp does not return after its step")
+    end = np.nonzero((time > time[begin[0]]) & (vtp >= rest - 0.01 * height))[0]
+    if not len(end):
+        raise MeasureError("vtp has not returned to rest by the end of the run")
+    start, stop = time[begin[0]], time[end[0]]
+    if time[-1] < stop + after:
+        raise MeasureError(f"the run ends {1e6 * (stop + after - time[-1]):.4g} us before the baseline after the return is seen")
+    return {"shift": excursion(time, out, start, stop + after, baseline), "rate": 0.98 * height / (stop - start), "baseline": baseline}
 
 
 def settle_time(time, signal, tolerance, final):
@@ -207,18 +282,44 @@ def _startup_bench(folder):
     return {"settle_us": 1e6 * settle_time(time, columns["v(out)"], 5e-3, baseline), "baseline_mv": 1e3 * baseline}
 
 
+def _bench_margins(path):
+    margins = loop_margins(*_complex_table(path))
+    if margins["gm_db"] is None:
+        raise MeasureError(f"{path.name}: the phase never reaches -180 degrees in the sweep, so the gain margin is unknown")
+    return margins
+
+
 def _csa_loop_bench(folder):
-    margin, crossing = phase_margin(*_complex_table(folder / "csa_loop.txt"))
-    return {"pm_deg": margin, "unity_mhz": crossing / 1e6}
+    margins = _bench_margins(folder / "csa_loop.txt")
+    return {"pm_deg": margins["pm_deg"], "unity_mhz": margins["unity_hz"] / 1e6, "gm_db": margins["gm_db"],
+            "min_return_difference": margins["min_return_difference"]}
+
+
+SHAPER_LOOPS = ("ota1_loop", "ota2_loop", "buffer_loop", "reference_loop")
 
 
 def _shaper_loops_bench(folder):
-    figures, least = {}, None
-    for name in ("ota1_loop", "ota2_loop", "buffer_loop", "reference_loop"):
-        margin, crossing = phase_margin(*_complex_table(folder / f"{name}.txt"))
-        figures[f"{name}_pm_deg"] = margin
-        least = margin if least is None else min(least, margin)
-    figures["pm_min_deg"] = least
+    figures, every = {}, []
+    for name in SHAPER_LOOPS:
+        margins = _bench_margins(folder / f"{name}.txt")
+        figures[f"{name}_pm_deg"] = margins["pm_deg"]
+        figures[f"{name}_gm_db"] = margins["gm_db"]
+        figures[f"{name}_min_return_difference"] = margins["min_return_difference"]
+        every.append(margins)
+    figures["pm_min_deg"] = min(margins["pm_deg"] for margins in every)
+    figures["gm_min_db"] = min(margins["gm_db"] for margins in every)
+    figures["min_return_difference"] = min(margins["min_return_difference"] for margins in every)
+    return figures
+
+
+def _loop_steps_bench(folder):
+    figures = {}
+    for node, fit_start, fit_stop in (("vo", 0.5e-6, 2e-6), ("v1", 4e-6, 6e-6)):
+        time, columns = read_table(folder / f"step_{node}.txt", [f"v({node})", "v(mark)"])
+        start = step_time(time, columns["v(mark)"], falling=False)
+        step = step_overshoot(time, columns[f"v({node})"], start, start + fit_start, start + fit_stop)
+        figures[f"{node}_overshoot_pct"] = step["overshoot_pct"]
+        figures[f"{node}_step_mv"] = 1e3 * step["step"]
     return figures
 
 
@@ -227,8 +328,8 @@ def _complex_table(path):
     return time, columns["tr"] + 1j * columns["ti"]
 
 
-BENCHES = {"csa_loop": _csa_loop_bench, "shaper_loops": _shaper_loops_bench, "pulse": _pulse_bench, "undershoot": _undershoot_bench, "linearity": _linearity_bench, "power": _power_bench,
-           "startup": _startup_bench}
+BENCHES = {"csa_loop": _csa_loop_bench, "shaper_loops": _shaper_loops_bench, "loop_steps": _loop_steps_bench, "pulse": _pulse_bench,
+           "undershoot": _undershoot_bench, "linearity": _linearity_bench, "power": _power_bench, "startup": _startup_bench}
 
 
 def main(argv=None):

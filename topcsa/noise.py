@@ -1,6 +1,7 @@
 """ENC of the channel from .noise: peaking trim by the production tester's search, then output noise over detector gain."""
 
 import argparse
+import os
 import re
 import sys
 from collections import defaultdict
@@ -9,20 +10,132 @@ from pathlib import Path
 from . import measure, spice, tester
 
 ELECTRON = 1.602176634e-19
-# ngspice splits each element's noise into parts, after a dot (MOS) or an underscore (resistors).
-PART = re.compile(r"(\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf|shot|flicker)|_(thermal|1overf|shot|flicker))$")
+# ngspice splits each element's noise into parts, after a dot (MOS) or an underscore (resistors and diodes).
+PART = re.compile(r"(\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf|shot|flicker)|_(thermal|1overf|shot|flicker|rs|id))$")
+# The readout tracks its baseline over milliseconds, so the ENC row integrates from 10 Hz. Below that the OTA and
+# buffer input pairs' 1/f noise reaches the output at DC, and the figure from 0.1 Hz is printed beside it.
 NOISE_SWEEP = "dec 20 10 100meg"
+LOW_SWEEP = "dec 20 0.1 100meg"
+HIGH_SWEEP = "dec 20 1meg 100meg"
+ROOT = Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "spice" / "channel.spice"
+PORTS = "vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0"
+INSTANCE = f"xdut {PORTS} pz topcsa_pz"
 
-# The detector's shot noise 2qI is the thermal noise of 2kT/(qI). With tc1 = 1/300.15 from 27 C the resistor
-# grows with absolute temperature, so 4kT/R stays 2qI at every corner. The ideal capacitor keeps its DC out.
-SHOT_NOISE = """* DETECTOR SHOT NOISE
-rshot in nshot {2*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
+# The detector's shot noise 2qI is the thermal noise of 2kT/(qI). With tc1 = 1/300.15 from the default tnom of
+# 27 C the resistor grows with absolute temperature, so 4kT/R stays 2qI at every corner. The ideal capacitor keeps
+# its DC out. The kit gives a MOS in weak inversion only qI of white drain noise, so Mf's missing qI is added at in
+# as 4kT/(qI), and the N copies' missing N qI at pz as 4kT/(q N I), both in the same way.
+SHOT_NOISE = """* SHOT NOISE RESISTORS
+* The resistors are a billion times their value in the gain and peaking transients and come in for .noise alone,
+* so that they load neither in nor pz where the gain is measured.
+.param noisy=0 ncopies={copies}
+.param shotscale={1/max(noisy, 1e-9)}
+
+* DETECTOR SHOT NOISE
+rshot in nshot {shotscale*2*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
 cshot nshot vss 1
+
+* MISSING SHOT NOISE OF THE RESET
+* The kit's models give a subthreshold MOS qI of white drain noise instead of 2qI. Mf carries ileak into in and
+* the ncopies PZ copies carry ncopies times ileak into pz, so each gets the missing qI from its own resistor.
+rmfshot in nmfshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
+cmfshot nmfshot vss 1
+rpzshot pz npzshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ncopies*ileak)} tc1={1/300.15}
+cpzshot npzshot vss 1
 
 * NOISE INPUT
 * .noise refers its input noise to a source with an AC value. Only this deck has one.
 inoise in vss dc 0 ac 1
+
+* CHANNEL WITH PZ BROUGHT OUT
+{channel}
 """
+BENCH_ELEMENTS = {"rshot": "detector", "rmfshot": "xcsa", "rpzshot": "xcsa"}
+
+
+class NetlistError(ValueError):
+    """A netlist that does not show the reset device and its copies as the noise bench needs them."""
+
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """The lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines = logical_lines(text)
+    starts = [index for index, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise NetlistError(f"{len(starts)} definitions of subcircuit {name}")
+    for index in range(starts[0] + 1, len(lines)):
+        if lines[index].split()[0].lower() == ".ends":
+            return lines[starts[0]:index + 1]
+    raise NetlistError(f"subcircuit {name} has no .ends")
+
+
+def mos_devices(lines):
+    """Every MOS instance of a subcircuit: name, drain, gate, source, body, model, sizes and the line itself."""
+    devices = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "xm" or "fet" not in words[5].lower():
+            continue
+        values = {}
+        for word in words[6:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                values[key.lower()] = value
+        try:
+            sizes = {key: float(values[key]) for key in ("w", "l")}
+            copies = int(float(values.get("m", 1))) * int(float(values.get("mult", 1)))
+        except (KeyError, ValueError):
+            raise NetlistError(f"{words[0]}: no plain W, L and m") from None
+        devices.append({"name": words[0], "drain": words[1], "gate": words[2], "source": words[3], "body": words[4],
+                        "model": words[5], "w": sizes["w"], "l": sizes["l"], "nf": values.get("nf", "1"), "m": copies,
+                        "line": line})
+    return devices
+
+
+def reset_copies(netlist_text, cell="csa"):
+    """Mf's units, their copies and the copy ratio N, from the CSA's netlist.
+
+    Mf is the MOS with its drain at in whose gate and source other MOS of its own model and size share. Those
+    others are the PZ copies, and N is their count over Mf's.
+    """
+    devices = mos_devices(subcircuit(netlist_text, cell))
+
+    def kind(device):
+        return device["gate"], device["source"], device["model"].lower(), device["w"], device["l"], device["nf"]
+
+    at_input = {kind(device) for device in devices if device["drain"] == "in" and device["gate"] not in ("in", "ing")}
+    groups = []
+    for group in at_input:
+        units = [device for device in devices if kind(device) == group and device["drain"] == "in"]
+        copies = [device for device in devices if kind(device) == group and device["drain"] != "in"]
+        if copies:
+            groups.append((units, copies))
+    if len(groups) != 1:
+        raise NetlistError(f"{len(groups)} sets of devices at in with copies elsewhere; the reset device Mf must be exactly one")
+    units, copies = groups[0]
+    ratio = sum(device["m"] for device in copies) / sum(device["m"] for device in units)
+    return {"units": units, "copies": copies, "ratio": ratio}
+
+
+def channel_with_pz(text):
+    """spice/channel.spice's topcsa as topcsa_pz, unchanged but for pz brought out as its last port."""
+    lines = subcircuit(text, "topcsa")
+    words = lines[0].split()
+    if " ".join(words[2:]) != PORTS:
+        raise NetlistError(f"topcsa has ports '{' '.join(words[2:])}', not '{PORTS}'")
+    return "\n".join([f".subckt topcsa_pz {PORTS} pz", *lines[1:-1], ".ends topcsa_pz"])
 
 
 def integrated(text):
@@ -47,7 +160,21 @@ def elements(totals, scale=1.0):
 def block_of(vector):
     """The channel block that a noise vector's element sits in, from its hierarchical name."""
     match = re.search(r"xdut\.(x\w+)", vector)
-    return match[1] if match else "bench"
+    if match:
+        return match[1]
+    return BENCH_ELEMENTS.get(vector.split(".")[-1], "bench")
+
+
+def noise_deck(netlist_text, channel_text):
+    """The noise bench's own lines: shot-noise resistors for the N read from the CSA, and the channel with pz out."""
+    copies = reset_copies(netlist_text)["ratio"]
+    return SHOT_NOISE.replace("{copies}", f"{copies:.6g}").replace("{channel}", channel_with_pz(channel_text)), copies
+
+
+def total(run, sweep, breakdown=False):
+    """Integrated output noise over one sweep, with every element's own when breakdown is set."""
+    run(f"noise v(out) inoise {sweep}" + " 1" * breakdown)
+    return integrated(run("print all" if breakdown else "print onoise_total"))
 
 
 def enc(channel, vdd, temp, breakdown=False):
@@ -57,40 +184,167 @@ def enc(channel, vdd, temp, breakdown=False):
     volts_per_electron = gain_mv_fc * 1e-3 / 1e-15 * ELECTRON
     if volts_per_electron <= 0:
         raise measure.MeasureError("the detector charge gives no positive peak")
-    channel.set(ptrim, tester.MID_CODE, vdd, temp)
     run = channel.session.run
-    run(f"noise v(out) inoise {NOISE_SWEEP}" + " 1" * breakdown)
-    totals = integrated(run("print all" if breakdown else "print onoise_total"))
-    result = {"enc_e": totals["onoise_total"] / volts_per_electron, "noise_uv": 1e6 * totals["onoise_total"],
-              "gain_det_mv_fc": gain_mv_fc, "peak_time_det_us": 1e6 * peak_time, "ptrim_code": ptrim}
+    run("alterparam noisy=1")
+    channel.set(ptrim, tester.MID_CODE, vdd, temp)
+    totals = total(run, NOISE_SWEEP, breakdown)
+    low = total(run, LOW_SWEEP)
+    result = {"enc_e": totals["onoise_total"] / volts_per_electron, "enc_0p1hz_e": low["onoise_total"] / volts_per_electron,
+              "noise_uv": 1e6 * totals["onoise_total"], "gain_det_mv_fc": gain_mv_fc, "peak_time_det_us": 1e6 * peak_time, "ptrim_code": ptrim}
     if breakdown:
         result["shares"] = elements(totals, volts_per_electron)
+        result["high_shares"] = elements(total(run, HIGH_SWEEP, True), volts_per_electron)
     return result
+
+
+def block_shares(shares):
+    """Quadrature sum of the elements' shares by block."""
+    blocks = defaultdict(float)
+    for name, electrons in shares.items():
+        blocks[block_of(name)] += electrons ** 2
+    return {block: square ** 0.5 for block, square in blocks.items()}
+
+
+# RESET DEVICE ALONE
+
+DEVICE_DECK = """* Mf alone at 1 nA: white drain noise against 2qI, without and with the noise bench's added resistor
+{header}
+.param ileak={current}
+
+* BIASES
+* Mf's own device line, with its source near the CSA's s and its body at the supply, as in the CSA.
+vvss vss 0 0
+vbody body 0 1.8
+vsource s 0 1.3
+vgate g 0 0.9 ac 1
+vdrain_a d_a 0 1.0
+vdrain_b d_b 0 1.0
+xmf_a d_a g s body {device}
+xmf_b d_b g s body {device}
+
+* ADDED SHOT NOISE
+* The noise bench's resistor for Mf, behind its own DC block.
+{resistor}
+
+* DRAIN CURRENT NOISE
+* A current-controlled source adds no noise, so out_a and out_b read the drain current noise in A/rtHz.
+hsense_a out_a 0 vdrain_a 1
+hsense_b out_b 0 vdrain_b 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vgate 0.2 1.3 1m
+meas dc vbias when i(vdrain_a)={current} fall=1
+alter vgate dc = $&vbias
+op
+print i(vdrain_a) i(vdrain_b)
+noise v(out_a) vgate dec 10 1k 100meg
+setplot noise1
+wrdata device_a.txt onoise_spectrum
+noise v(out_b) vgate dec 10 1k 100meg
+setplot noise3
+wrdata device_b.txt onoise_spectrum
+.endc
+.end
+"""
+WHITE_BAND = (1e6, 1e7)
+
+
+def device_deck(header, netlist_text, current=1e-9):
+    """A deck with Mf alone, its line taken from the CSA netlist, with the bench's added resistor on one copy."""
+    unit = reset_copies(netlist_text)["units"][0]
+    device = " ".join(unit["line"].split()[5:])
+    resistor = "\n".join([".param shotscale=1"] + [line.replace(" in ", " d_b ", 1) for line in SHOT_NOISE.splitlines()
+                                                       if line.startswith(("rmfshot", "cmfshot"))])
+    return DEVICE_DECK.format(header=header, current=current, device=device, resistor=resistor)
+
+
+def white_level(path):
+    """Mean density over WHITE_BAND of a spectrum table, refused unless flat there within 5%."""
+    frequency, columns = measure.read_table(path, ["onoise_spectrum"])
+    chosen = (frequency >= WHITE_BAND[0]) & (frequency <= WHITE_BAND[1])
+    if chosen.sum() < 3:
+        raise measure.MeasureError(f"{path}: the spectrum does not cover {WHITE_BAND[0]:.3g} to {WHITE_BAND[1]:.3g} Hz")
+    power = columns["onoise_spectrum"][chosen] ** 2
+    if power.max() > 1.05 * power.min():
+        raise measure.MeasureError(f"{path}: the drain noise is not white from {WHITE_BAND[0]:.3g} to {WHITE_BAND[1]:.3g} Hz")
+    return float(power.mean())
+
+
+def reset_device(folder, header, netlist_text, current=1e-9):
+    """Mf's white drain noise over 2qI as the kit gives it, and with the noise bench's resistor added."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "reset_device.sp"
+    deck.write_text(device_deck(header, netlist_text, current))
+    # The deck's control block runs as it is sourced, so its printout is in the log.
+    with spice.Session(folder, deck, "reset_device.log"):
+        pass
+    currents = re.findall(r"(?m)^i\(vdrain_[ab]\)\s*=\s*(\S+)", (folder / "reset_device.log").read_text())
+    if len(currents) != 2:
+        raise spice.SpiceError("the reset device deck printed no drain currents")
+    drain = float(currents[0])
+    if abs(drain / current - 1) > 0.01:
+        raise measure.MeasureError(f"Mf carries {drain:.4g} A, not {current:.4g} A")
+    shot = 2 * ELECTRON * drain
+    return {"drain_a": drain, "kit_ratio": white_level(folder / "device_a.txt") / shot,
+            "total_ratio": white_level(folder / "device_b.txt") / shot}
+
+
+def pdk_header(corner="tt"):
+    """The kit's combined library at one corner, through $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.SpiceError("PDK_ROOT is not set")
+    library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not library.is_file():
+        raise spice.SpiceError(f"{library}: no such file")
+    return f'.lib "{library}" {corner}'
+
+
+def print_breakdown(result, count, folder):
+    high = block_shares(result["high_shares"])
+    print("# block shares, e- rms (quadrature sums), whole band and above 1 MHz")
+    for block, electrons in sorted(block_shares(result["shares"]).items(), key=lambda pair: -pair[1]):
+        print(f"# {block:12s} {electrons:8.1f} {high.get(block, 0.0):8.1f}")
+    print(f"# {count} largest elements, e- rms, whole band and above 1 MHz")
+    for name, electrons in sorted(result["shares"].items(), key=lambda pair: -pair[1])[:count]:
+        print(f"# {name:60s} {electrons:8.1f} {result['high_shares'].get(name, 0.0):8.1f}")
+    Path(folder, "breakdown.txt").write_text("".join(f"{name} {value:.6g} {result['high_shares'].get(name, 0.0):.6g}\n"
+                                                     for name, value in sorted(result["shares"].items())))
 
 
 def main(argv=None):
     parser = tester.run_arguments(argparse.ArgumentParser(prog="python3 -m topcsa.noise", description="Print the channel's ENC from .noise at the trimmed peaking code."))
     parser.add_argument("--breakdown", type=int, default=0, metavar="N", help="also print the N largest elements and every block's share")
+    parser.add_argument("--reset-device", action="store_true", help="print Mf's white drain noise against 2qI at tt, alone, and stop")
     args = parser.parse_args(argv)
-    result = tester.run_on_channel(args, "noise", lambda channel, vdd, temp: enc(channel, vdd, temp, bool(args.breakdown)), SHOT_NOISE)
+    try:
+        netlist = spice.find_file(args.netlist, "SIGNOFF_NETLIST")
+        if args.reset_device:
+            if args.folder is None:
+                raise tester.TestError("give --folder")
+            figures = reset_device(args.folder, pdk_header(), netlist.read_text())
+            print(f"mf_kit_over_2qi = {figures['kit_ratio']:.4g}")
+            print(f"mf_with_bench_over_2qi = {figures['total_ratio']:.4g}")
+            return 0
+        extra, copies = noise_deck(netlist.read_text(), CHANNEL.read_text())
+    except (tester.TestError, spice.SpiceError, measure.MeasureError, NetlistError) as error:
+        print(f"error: noise: {error}", file=sys.stderr)
+        return 1
+    result = tester.run_on_channel(args, "noise", lambda channel, vdd, temp: enc(channel, vdd, temp, bool(args.breakdown)), extra, INSTANCE)
     if result is None:
         return 1
     if args.breakdown:
-        blocks = defaultdict(float)
-        for name, electrons in result["shares"].items():
-            blocks[block_of(name)] += electrons ** 2
-        print("# block shares, e- rms (quadrature sums)")
-        for block, square in sorted(blocks.items(), key=lambda pair: -pair[1]):
-            print(f"# {block:12s} {square ** 0.5:8.1f}")
-        print(f"# {args.breakdown} largest elements, e- rms")
-        for name, electrons in sorted(result["shares"].items(), key=lambda pair: -pair[1])[:args.breakdown]:
-            print(f"# {name:60s} {electrons:8.1f}")
-        Path(args.folder, "breakdown.txt").write_text("".join(f"{name} {value:.6g}\n" for name, value in sorted(result["shares"].items())))
+        print_breakdown(result, args.breakdown, args.folder)
+    print(f"pz_copies = {copies:.6g}")
     print(f"ptrim_code = {result['ptrim_code']}")
     print(f"gain_det_mv_fc = {result['gain_det_mv_fc']:.6g}")
     print(f"peak_time_det_us = {result['peak_time_det_us']:.6g}")
     print(f"noise_uv = {result['noise_uv']:.6g}")
     print(f"enc_e = {result['enc_e']:.6g}")
+    print(f"enc_0p1hz_e = {result['enc_0p1hz_e']:.6g}")
     return 0
 
 

@@ -200,6 +200,17 @@ def impulse_response(poles, zeros, time):
     return _evaluate(terms, time) / peak_value
 
 
+def joined_values(argv, options=("--poles", "--zeros")):
+    """Arguments with each root list joined to its option, because argparse reads "-1e6,-1e6" as an option."""
+    joined, words = [], list(argv)
+    while words:
+        word = words.pop(0)
+        if word in options and words:
+            word = f"{word}={words.pop(0)}"
+        joined.append(word)
+    return joined
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m topcsa.shaping",
@@ -207,7 +218,7 @@ def main(argv=None):
     )
     parser.add_argument("--poles", required=True, help='comma-separated, e.g. "-1e6, -0.8e6+0.5e6j, -0.8e6-0.5e6j"')
     parser.add_argument("--zeros", default="", help="comma-separated zeros")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_args(joined_values(sys.argv[1:] if argv is None else argv))
     try:
         result = factors(parse_roots(arguments.poles, "poles"), parse_roots(arguments.zeros, "zeros"))
     except ShapeError as error:

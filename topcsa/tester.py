@@ -15,7 +15,13 @@ TRIM_VDD, TRIM_TEMP = 1.8, 27.0
 CODES = range(8)
 MID_CODE = 3
 CHARGE = 50.0  # fC, a 0.5 V step on the 100 fF test capacitor
+CTEST = 100e-15  # F, the fixture's ctest
 STEP_AT, STOP = 3e-6, 7e-6
+# The test step returns at 1 mV/us, a tenth of I_leak/Ctest, so Mf keeps most of the leakage during the return.
+RETURN_RATE = 1e3  # V/s
+RETURN_AFTER = 30e-6  # s after the step, once the pulse and its tail are over
+RETURN_WATCH = 50e-6  # s after the return
+INSTANCE = "xdut vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0 topcsa"
 
 DECK = """* topcsa production test
 .include "{header}"
@@ -25,7 +31,7 @@ DECK = """* topcsa production test
 
 .param qtp={charge} ttp={step_at} qdet=0 tdet={step_at}
 {extra}
-xdut vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0 topcsa
+{instance}
 .end
 """
 
@@ -37,18 +43,18 @@ class TestError(RuntimeError):
 class Channel:
     """The channel on the test bench: one ngspice process, so a mismatch sample keeps its draw."""
 
-    def __init__(self, folder, header, netlist, name="tester", extra=""):
+    def __init__(self, folder, header, netlist, name="tester", extra="", instance=INSTANCE):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         deck = self.folder / f"{name}.sp"
-        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, charge=CHARGE, step_at=STEP_AT, extra=extra))
+        deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, charge=CHARGE, step_at=STEP_AT, extra=extra, instance=instance))
         self.session = spice.Session(self.folder, deck, f"{name}.log", [f"setcs sourcepath = ( $sourcepath {ROOT} )"])
         self.count = 0
 
-    def set(self, ptrim, gtrim, vdd, temp, detector=False):
-        """Codes, supply and temperature, and the charge from the test pulse or from the detector."""
+    def set(self, ptrim, gtrim, vdd, temp, detector=False, charge=CHARGE):
+        """Codes, supply and temperature, and the charge in fC from the test pulse or from the detector."""
         run = self.session.run
-        charges = (0, CHARGE) if detector else (CHARGE, 0)
+        charges = (0, charge) if detector else (charge, 0)
         for name, value in (("ptrim", ptrim), ("gtrim", gtrim), ("vdd", vdd), ("qtp", charges[0]), ("qdet", charges[1])):
             run(f"alterparam {name}={value}")
         run("reset")
@@ -58,17 +64,37 @@ class Channel:
     def measure(self, ptrim, gtrim, vdd, temp, detector=False):
         """Gain in mV/fC and peaking time in s of a 50 fC charge at these codes and conditions."""
         self.set(ptrim, gtrim, vdd, temp, detector)
-        run = self.session.run
-        run(f"tran 10n {STOP} 0 10n")
         self.count += 1
-        table = self.folder / f"pulse_{self.count}.txt"
-        run("set wr_singlescale")
-        run("set wr_vecnames")
-        run(f"wrdata {table.name} v(out) v(vtp) v(mark)")
+        table = self.transient(f"pulse_{self.count}.txt", f"tran 10n {STOP} 0 10n", ["v(out)", "v(vtp)", "v(mark)"])
         time, columns = measure.read_table(table, ["v(out)", "v(vtp)", "v(mark)"])
         start = measure.step_time(time, columns["v(mark)"], falling=False) if detector else measure.step_time(time, columns["v(vtp)"])
         shape = measure.pulse(time, columns["v(out)"], start)
         return 1e3 * shape["peak"] / CHARGE, shape["peak_time"]
+
+    def transient(self, name, command, vectors):
+        """Run one transient command and write the vectors to a table in the folder."""
+        run = self.session.run
+        run(command)
+        run("set wr_singlescale")
+        run("set wr_vecnames")
+        run(f"wrdata {name} {' '.join(vectors)}")
+        return self.folder / name
+
+    def return_shift(self, ptrim, gtrim, vdd, temp):
+        """Baseline shift in V while the test step returns at RETURN_RATE, and the return's measured rate in V/s."""
+        run = self.session.run
+        run(f"alterparam tpw={RETURN_AFTER}")
+        run(f"alterparam vtprate={RETURN_RATE}")
+        try:
+            self.set(ptrim, gtrim, vdd, temp)
+            stop = STEP_AT + RETURN_AFTER + CHARGE * 1e-15 / CTEST / RETURN_RATE + RETURN_WATCH + 5e-6
+            # The baseline moves slowly, so one long run with a coarse step does.
+            table = self.transient("return.txt", f"tran 100n {stop} 0 1u", ["v(out)", "v(vtp)"])
+        finally:
+            run("alterparam tpw=1")
+        time, columns = measure.read_table(table, ["v(out)", "v(vtp)"])
+        shift = measure.return_shift(time, columns["v(out)"], columns["v(vtp)"], RETURN_WATCH)
+        return shift["shift"], shift["rate"]
 
     def close(self):
         self.session.close()
@@ -114,8 +140,8 @@ def trim_peaking(channel):
     return ptrim, peaking_seen, untrimmed
 
 
-def trim(channel, vdd, temp):
-    """Trim at 27 C and 1.8 V, peaking first and then gain, and measure with the codes held at vdd and temp."""
+def trim_codes(channel):
+    """Peaking and gain codes at 27 C and 1.8 V, peaking first, with what the searches saw."""
     ptrim, peaking_seen, untrimmed = trim_peaking(channel)
     gain = {}
     if ptrim == MID_CODE:
@@ -125,11 +151,18 @@ def trim(channel, vdd, temp):
         return gain[code] if code in gain else channel.measure(ptrim, code, TRIM_VDD, TRIM_TEMP)[0]
 
     gtrim, gain_seen = search(gain_at, TARGET_GAIN)
+    return ptrim, gtrim, peaking_seen, gain_seen
+
+
+def trim(channel, vdd, temp):
+    """Trim at 27 C and 1.8 V, peaking first and then gain, and measure with the codes held at vdd and temp."""
+    ptrim, gtrim, peaking_seen, gain_seen = trim_codes(channel)
     trimmed_here = channel.measure(ptrim, gtrim, TRIM_VDD, TRIM_TEMP)
     held = channel.measure(ptrim, gtrim, vdd, temp)
     plain = channel.measure(MID_CODE, MID_CODE, vdd, temp)
+    shift, rate = channel.return_shift(ptrim, gtrim, vdd, temp)
     return {
-        "ptrim": ptrim, "gtrim": gtrim, "gain": held[0], "peak_time": held[1],
+        "return_shift": shift, "return_rate": rate, "ptrim": ptrim, "gtrim": gtrim, "gain": held[0], "peak_time": held[1],
         "trim_gain": trimmed_here[0], "trim_peak_time": trimmed_here[1],
         "untrimmed_gain": plain[0], "untrimmed_peak_time": plain[1],
         "peaking_seen": peaking_seen, "gain_seen": gain_seen,
@@ -154,13 +187,13 @@ def run_arguments(parser):
     return parser
 
 
-def run_on_channel(args, name, work, extra=""):
+def run_on_channel(args, name, work, extra="", instance=INSTANCE):
     """work(channel, vdd, temp) on a channel opened from the options, or None after printing why it failed."""
     try:
         if args.folder is None or args.vdd is None or args.temp is None:
             raise TestError("give --folder, --vdd and --temp, or run under signoff")
         channel = Channel(args.folder, spice.find_file(args.header, "SIGNOFF_HEADER"), spice.find_file(args.netlist, "SIGNOFF_NETLIST"),
-                          name, extra)
+                          name, extra, instance)
         try:
             return work(channel, float(args.vdd), float(args.temp))
         finally:
@@ -189,6 +222,8 @@ def main(argv=None):
     print(f"untrimmed_peak_time_us = {1e6 * result['untrimmed_peak_time']:.6g}")
     print(f"gain_mv_fc = {result['gain']:.6g}")
     print(f"peak_time_us = {1e6 * result['peak_time']:.6g}")
+    print(f"return_rate_mv_us = {1e-3 * result['return_rate']:.4g}")
+    print(f"return_shift_mv = {1e3 * result['return_shift']:.4g}")
     return 0
 
 
