@@ -459,3 +459,12 @@ def test_shaping_takes_a_pole_list_that_starts_with_a_minus():
     printed = subprocess.run([sys.executable, "-m", "topcsa.shaping", "--poles", "-1e6,-1e6,-1e6"], cwd=ROOT, capture_output=True, text=True)
     assert printed.returncode == 0, printed.stderr
     assert "peaking_time = 2e-06 s" in printed.stdout
+
+
+# TRIMMED BENCHES
+
+def test_trimmed_bench_without_header_fails_clearly(tmp_path, capsys, monkeypatch):
+    from topcsa import trimmed
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert trimmed.main(["linearity", "--folder", str(tmp_path), "--vdd", "1.8", "--temp", "27", "--netlist", str(tmp_path / "none.spice")]) == 1
+    assert "error" in capsys.readouterr().err

@@ -27,22 +27,23 @@ INSTANCE = f"xdut {PORTS} pz topcsa_pz"
 # its DC out. The kit gives a MOS in weak inversion only qI of white drain noise, so Mf's missing qI is added at in
 # as 4kT/(qI), and the N copies' missing N qI at pz as 4kT/(q N I), both in the same way.
 SHOT_NOISE = """* SHOT NOISE RESISTORS
-* The resistors are a billion times their value in the gain and peaking transients and come in for .noise alone,
-* so that they load neither in nor pz where the gain is measured.
+* In the gain and peaking transients the resistors are a billion times their value and their blocking capacitors
+* 1e-30 F, so that the branches load neither in nor pz there. A 1 F capacitor left in the transients moved the
+* detector gain by 0.14%. Both come in for .noise alone.
 .param noisy=0 ncopies={copies}
-.param shotscale={1/max(noisy, 1e-9)}
+.param shotscale={1/max(noisy, 1e-9)} blocking={max(noisy, 1e-30)}
 
 * DETECTOR SHOT NOISE
 rshot in nshot {shotscale*2*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
-cshot nshot vss 1
+cshot nshot vss {blocking}
 
 * MISSING SHOT NOISE OF THE RESET
 * The kit's models give a subthreshold MOS qI of white drain noise instead of 2qI. Mf carries ileak into in and
 * the ncopies PZ copies carry ncopies times ileak into pz, so each gets the missing qI from its own resistor.
 rmfshot in nmfshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
-cmfshot nmfshot vss 1
+cmfshot nmfshot vss {blocking}
 rpzshot pz npzshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ncopies*ileak)} tc1={1/300.15}
-cpzshot npzshot vss 1
+cpzshot npzshot vss {blocking}
 
 * NOISE INPUT
 * .noise refers its input noise to a source with an AC value. Only this deck has one.
@@ -255,7 +256,7 @@ def device_deck(header, netlist_text, current=1e-9):
     """A deck with Mf alone, its line taken from the CSA netlist, with the bench's added resistor on one copy."""
     unit = reset_copies(netlist_text)["units"][0]
     device = " ".join(unit["line"].split()[5:])
-    resistor = "\n".join([".param shotscale=1"] + [line.replace(" in ", " d_b ", 1) for line in SHOT_NOISE.splitlines()
+    resistor = "\n".join([".param shotscale=1 blocking=1"] + [line.replace(" in ", " d_b ", 1) for line in SHOT_NOISE.splitlines()
                                                        if line.startswith(("rmfshot", "cmfshot"))])
     return DEVICE_DECK.format(header=header, current=current, device=device, resistor=resistor)
 
