@@ -7,7 +7,7 @@ vss vss 0 0
 
 * NOMINAL LOADS
 * Every output feeds an NMOS diode as its consumer does, and vbl takes the
-* buffer's 140k reference path from a vg1 level.
+* buffer's 119k reference path from a vg1 level.
 ibench vdd ibias 10u
 rbench vdd ibias 10Meg
 xbias ibias ib_csa ib_ota1 ib_ota2 ib_buf vg1 vbl vdd vss bias
@@ -20,7 +20,7 @@ xdota2 dota2 dota2 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2
 vmbuf ib_buf dbuf 0
 xdbuf dbuf dbuf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2
 vref ref 0 {vdd/2}
-rref ref vbl 140k
+rref ref vbl 119k
 iprobe 0 vbl dc 0 ac 1
 
 * PIN RANGE
@@ -61,18 +61,18 @@ foreach supply 1.8 1.71 1.89
   echo "supply $supply"
   print i_csa_ua i_ota1_ua i_ota2_ua i_buf_ua vg1_mv vbl_mv vbl_ratio ibias_v idd_ua
   let outputs = vector(12)
-  let outputs[0] = i(vmcsa)
-  let outputs[1] = i(vmota1)
-  let outputs[2] = i(vmota2)
-  let outputs[3] = i(vmbuf)
-  let outputs[4] = i(vlow1)
-  let outputs[5] = i(vlow2)
-  let outputs[6] = i(vlow3)
-  let outputs[7] = i(vlow4)
-  let outputs[8] = i(vhigh1)
-  let outputs[9] = i(vhigh2)
-  let outputs[10] = i(vhigh3)
-  let outputs[11] = i(vhigh4)
+  let outputs[0] = i(vmcsa) / 10u
+  let outputs[1] = i(vmota1) / 7.5u
+  let outputs[2] = i(vmota2) / 5u
+  let outputs[3] = i(vmbuf) / 5u
+  let outputs[4] = i(vlow1) / 10u
+  let outputs[5] = i(vlow2) / 7.5u
+  let outputs[6] = i(vlow3) / 5u
+  let outputs[7] = i(vlow4) / 5u
+  let outputs[8] = i(vhigh1) / 10u
+  let outputs[9] = i(vhigh2) / 7.5u
+  let outputs[10] = i(vhigh3) / 5u
+  let outputs[11] = i(vhigh4) / 5u
   let low = vecmin(outputs)
   let high = vecmax(outputs)
   set imin = ( $imin $&low )
@@ -80,11 +80,12 @@ foreach supply 1.8 1.71 1.89
 end
 
 * SPREAD
-* Largest less smallest output current over pin range and supply, in percent
-* of 10 uA. Half of it is the excursion around the centre.
+* Largest less smallest output current over pin range and supply, each output
+* in percent of its own nominal (10, 7.5, 5 and 5 uA). Half of it is the
+* excursion around the centre.
 compose lows values $imin
 compose highs values $imax
-let i_spread_pct = 100 * (vecmax(highs) - vecmin(lows)) / 10u
+let i_spread_pct = 100 * (vecmax(highs) - vecmin(lows))
 print i_spread_pct
 
 * VBL FOLLOWER

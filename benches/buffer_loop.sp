@@ -2,6 +2,8 @@
 .param vdd=1.8
 .include build/xschem/bias.spice
 .include build/xschem/buffer.spice
+.include build/xschem/trimswb.spice
+.include spice/outpole.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -22,10 +24,21 @@ rsig v2s v2 200
 iref 0 vg1 dc 0 ac 0
 
 xbuf v2 vg1 vbl out ib_buf vdd vss n2 n2 n1 n1 buffer
-cl out 0 2p
+
+* PEAKING CODE 3 FOR THE OUTPUT POLE
+vp0 p0s 0 {vdd}
+vp1 p1s 0 {vdd}
+vp2 p2s 0 0
+rp0 p0s ptrim0 1k
+rp1 p1s ptrim1 1k
+rp2 p2s ptrim2 1k
+
+* OUTPUT POLE AND SAMPLING LOAD
+xout out outf ptrim2 ptrim1 ptrim0 vdd vss outpole
+cl outf 0 2p
 
 .control
-save v2 vg1 out n2 n1 vdd#branch
+save v2 vg1 out outf n2 n1 vdd#branch
 
 * SUPPLY
 * Bias with its four outputs and the bench current, and the buffer
@@ -44,8 +57,8 @@ let t_phase = 180 + 180 / pi * cph(t)
 meas ac ugf_out when t_mag=1 fall=1
 meas ac pm_out_deg find t_phase at=ugf_out
 meas ac gain_out_db find vdb(t) at=1e3
-meas ac gain_db find vdb(out) at=1e3
-meas ac bw_3db when vdb(out)=gain_db-3 fall=1
+meas ac gain_db find vdb(outf) at=1e3
+meas ac bw_3db when vdb(outf)=gain_db-3 fall=1
 let ugf_out_mhz = ugf_out / 1e6
 let bw_mhz = bw_3db / 1e6
 print ugf_out_mhz pm_out_deg gain_out_db bw_mhz

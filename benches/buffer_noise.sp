@@ -2,6 +2,8 @@
 .param vdd=1.8
 .include build/xschem/bias.spice
 .include build/xschem/buffer.spice
+.include build/xschem/trimswb.spice
+.include spice/outpole.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,11 +23,22 @@ vsig v2s vg1 dc 0 ac 1
 rsig v2s v2 200 noisy=0
 
 xbuf v2 vg1 vbl out ib_buf vdd vss n2 n2 n1 n1 buffer
-cl out 0 2p
+
+* PEAKING CODE 3 FOR THE OUTPUT POLE
+vp0 p0s 0 {vdd}
+vp1 p1s 0 {vdd}
+vp2 p2s 0 0
+rp0 p0s ptrim0 1k
+rp1 p1s ptrim1 1k
+rp2 p2s ptrim2 1k
+
+* OUTPUT POLE AND SAMPLING LOAD
+xout out outf ptrim2 ptrim1 ptrim0 vdd vss outpole
+cl outf 0 2p
 
 .control
 op
-noise v(out) vsig dec 20 1e3 1e8
+noise v(outf) vsig dec 20 1e3 1e8
 setplot noise1
 let density = onoise_spectrum
 let density_nv_100k = 1e9 * density[40]

@@ -2,6 +2,8 @@
 .param vdd=1.8 level=1
 .include build/xschem/bias.spice
 .include build/xschem/buffer.spice
+.include build/xschem/trimswb.spice
+.include spice/outpole.spice
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -16,8 +18,8 @@ vota2 ib_ota2 0 0.7
 
 * SHAPED PULSE
 * A 10 ns charge into a 555 ns pole, then a complex pair at 2.1 Mrad/s with
-* damping 0.857. The pulse peaks 1.00 us after the charge, at 0.3 V on v2 for
-* level 1.
+* damping 0.857. The pulse peaks 1.00 us after the charge, at 0.4 V on v2 for
+* level 1, and the output pole delays it at out.
 ipulse 0 sa pulse(0 1m 1u 1n 1n 10n 1)
 ra sa 0 555
 ca sa 0 1n
@@ -25,12 +27,23 @@ eshape sb 0 sa 0 1
 rb sb sm 816
 lb sm sc 227u
 cb sc 0 1n
-eout so vg1 sc 0 {level*0.3/3.631m}
+eout so vg1 sc 0 {level*0.4/3.631m}
 vstatic sd so dc 0
 * OTA output impedance
 rso sd v2 200
 
-xbuf v2 vg1 vbl out ib_buf vdd vss n2 n2 n1 n1 buffer
+xbuf v2 vg1 vbl bufo ib_buf vdd vss n2 n2 n1 n1 buffer
+
+* PEAKING CODE 3 FOR THE OUTPUT POLE
+vp0 p0s 0 {vdd}
+vp1 p1s 0 {vdd}
+vp2 p2s 0 0
+rp0 p0s ptrim0 1k
+rp1 p1s ptrim1 1k
+rp2 p2s ptrim2 1k
+
+* OUTPUT POLE AND SAMPLING LOAD
+xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cl out 0 2p
 
 .control
@@ -38,7 +51,7 @@ save v2 vg1 vbl out
 
 * STATIC TRANSFER, out from 0.25 to 1.35 V
 op
-let gb = 10 / 3
+let gb = 5 / 2
 let top = (1.35 - v(vbl)) / gb
 let bottom = (0.25 - v(vbl)) / gb
 set top = $&top

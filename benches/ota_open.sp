@@ -21,8 +21,8 @@ cdc1 inn1 vss 1
 cload1 out1 pzload 6.67p
 cpz pzload vss 10.3p
 rpz pzload vg1 1e9
-rload1 out1 xload 29k
-cload2 xload vss 23p
+rload1 out1 xload 11.6k
+cload2 xload vss 31.7p
 
 * OTA2, LOADED BY THE BUFFER STAND-IN, C4 AND RB
 vin2 inp2 vg1 dc 0 ac 1
@@ -30,10 +30,10 @@ x2 inp2 inn2 out2 ib2 vdd vss ota
 rdc2 out2 inn2 1e9
 cdc2 inn2 vss 1
 rbuf out2 vg1 100k
-cbuf out2 vss 0.2p
+cbuf out2 vss 2.5p
 c4 out2 vss 6.67p
-rload3 out2 xload3 47k
-cload3 xload3 vss 23p
+rload3 out2 xload3 16.4k
+cload3 xload3 vss 31.7p
 
 .control
 save v(out1) v(out2)

@@ -48,7 +48,7 @@ xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib2 vdd vss biquad
 
 * BUFFER STAND-IN
 rbuf v2 vg1 100k
-cbuf v2 0 0.2p
+cbuf v2 0 2.5p
 
 .control
 save v(v2) v(vg1) v(v1)

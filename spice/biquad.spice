@@ -9,48 +9,49 @@ xloop v1 v2 sum sum vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib vdd vss bql
 XOTA vg1 sense v2 ib vdd vss ota
 
 * RESISTORS
-* Units sit at 0.67 of the ideal MFB values, for the same added delay as R1. Ra sits a further 6% low
-* to bring the channel gain to 10 mV/fC at the mid codes.
+* For the pair and the gain Rb / Ra = 1.67 with C2 and C3 below, this split of Rb and Rc gives the least
+* resistor noise at v1 that keeps Ra near 12 k, the load that OTA1 can sink at 100 fC.
 
 * Ra, input
-XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=52.31 mult=1 m=1  $ 0.74 of 16.53 k
-XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=4.92 mult=1 m=1  $ 0.08 of unit
+XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=28.60 mult=1 m=1  $ 0.64 of 10.61 k
+XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=4.65 mult=1 m=1  $ 0.12 of unit
 XSRAP0 ra_0 ra_1 ptrim0 vdd vss trimswb
-XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=10.67 mult=1 m=1  $ 0.16 of unit
+XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=10.18 mult=1 m=1  $ 0.24 of unit
 XSRAP1 ra_1 ra_2 ptrim1 vdd vss trimswb
-XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=22.16 mult=1 m=1  $ 0.32 of unit
+XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=21.23 mult=1 m=1  $ 0.48 of unit
 XSRAP2 ra_2 ra_3 ptrim2 vdd vss trimswb
-* gain segments, 666 ohm LSB, gain steps of 2.5 to 3.0% at peaking code 3 (make trim-sweep)
-XRAG0 ra_3 ra_4 vss sky130_fd_pr__res_high_po W=1.41 L=2.02 mult=1 m=1  $ 1 LSB
+* gain segments, 282 ohm LSB, about 2.4% of Ra a step, twice as wide for their low value
+XRAG0 ra_3 ra_4 vss sky130_fd_pr__res_high_po W=2.85 L=1.60 mult=1 m=1  $ 1 LSB
 XSRAG0 ra_3 ra_4 gtrim0 vdd vss trimsw
-XRAG1 ra_4 ra_5 vss sky130_fd_pr__res_high_po W=1.41 L=4.90 mult=1 m=1  $ 2 LSB
+XRAG1 ra_4 ra_5 vss sky130_fd_pr__res_high_po W=2.85 L=4.07 mult=1 m=1  $ 2 LSB
 XSRAG1 ra_4 ra_5 gtrim1 vdd vss trimsw
-XRAG2 ra_5 x vss sky130_fd_pr__res_high_po W=1.41 L=10.68 mult=1 m=1  $ 4 LSB
+XRAG2 ra_5 x vss sky130_fd_pr__res_high_po W=2.85 L=9.02 mult=1 m=1  $ 4 LSB
 XSRAG2 ra_5 x gtrim2 vdd vss trimsw
 
 * Rb, feedback to v2
-XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=103.34 mult=1 m=1  $ 0.74 of 32.44 k
-XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=10.39 mult=1 m=1  $ 0.08 of unit
+XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=44.72 mult=1 m=1  $ 0.64 of 16.41 k
+XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=7.67 mult=1 m=1  $ 0.12 of unit
 XSRBP0 rb_0 rb_1 ptrim0 vdd vss trimswb
-XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=21.66 mult=1 m=1  $ 0.16 of unit
+XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=16.22 mult=1 m=1  $ 0.24 of unit
 XSRBP1 rb_1 rb_2 ptrim1 vdd vss trimswb
-XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=44.19 mult=1 m=1  $ 0.32 of unit
+XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=33.32 mult=1 m=1  $ 0.48 of unit
 XSRBP2 rb_2 x ptrim2 vdd vss trimswb
 
 * Rc, to the summing node
-XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=68.80 mult=1 m=1  $ 0.74 of 21.68 k
-XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=6.66 mult=1 m=1  $ 0.08 of unit
+XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=12.38 mult=1 m=1  $ 0.64 of 4.77 k
+XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=1.61 mult=1 m=1  $ 0.12 of unit
 XSRCP0 rc_0 rc_1 ptrim0 vdd vss trimswb
-XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=14.19 mult=1 m=1  $ 0.16 of unit
+XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=4.09 mult=1 m=1  $ 0.24 of unit
 XSRCP1 rc_1 rc_2 ptrim1 vdd vss trimswb
-XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=29.25 mult=1 m=1  $ 0.32 of unit
+XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=9.07 mult=1 m=1  $ 0.48 of unit
 XSRCP2 rc_2 x ptrim2 vdd vss trimswb
 
 * CAPACITORS
-* The pair sits at -1.855e6 +/- 0.927e6j rad/s at code 3, Q = 0.56.
+* The pair sits near 6.5 Mrad/s with Q = 0.54 at code 3. It is faster than the real pole, and the output
+* pole of the buffer follows it.
 
-* C2, 28 units from x to vss
-* C2 / C3 = 3.5 sits just above the least ratio (1 + G) w0^2 / sigma^2 = 3.25 that the pole pair allows.
+* C2, 38 units from x to vss
+* C2 / C3 = 3.17 sits just above the least ratio 4 Q^2 (1 + G) = 3.11 that the pair allows.
 XC2_0 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_1 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_2 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
@@ -79,8 +80,18 @@ XC2_24 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_25 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_26 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_27 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_28 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_29 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_30 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_31 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_32 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_33 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_34 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_35 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_36 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC2_37 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 
-* C3, 8 units from v2 to the summing node
+* C3, 12 units from v2 to the summing node
 XC3_0 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC3_1 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC3_2 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
@@ -89,9 +100,13 @@ XC3_4 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC3_5 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC3_6 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC3_7 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC3_8 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC3_9 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC3_10 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+XC3_11 sum v2 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 
 * C4, 8 units from v2 to vss
-* They bound the output noise of OTA2 above its loop bandwidth, where feedback no longer lowers it.
+* They hold OTA2's output impedance down above its loop bandwidth.
 XC4_0 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC4_1 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC4_2 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1

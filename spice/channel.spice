@@ -2,6 +2,7 @@
 
 .include spice/pzstage.spice
 .include spice/biquad.spice
+.include spice/outpole.spice
 
 .subckt topcsa vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0
 
@@ -16,7 +17,8 @@ xpz pz v1 vg1 ptrim2 ptrim1 ptrim0 ib_ota1 vdd vss pzstage
 xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib_ota2 vdd vss biquad
 
 * OUTPUT
-xbuf v2 vg1 vbl out ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
+xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
+xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 
 * WIRE LOADS
 * Estimates for the routes between blocks, until the channel is drawn.

@@ -8,25 +8,150 @@ xloop pz pz v1 vg1 ptrim2 ptrim1 ptrim0 ib vdd vss pzloop
 * OTA1
 XOTA vg1 sense v1 ib vdd vss ota
 
-* C1, 8 units of 0.833 pF
-* 6.67 pF puts 40 x 100 fC at 0.6 V on v1. Bottom plates face v1.
-XC1_0 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_1 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_2 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_3 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_4 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_5 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_6 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
-XC1_7 pz v1 sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
+* C1, 133 units of 50 fF
+* 6.65 pF puts 40 x 100 fC at 0.6 V on v1. The unit is the CSA's Ctest unit, so the kit's edge term moves
+* Ctest / C1 not at all across the cap corners. One line per unit, XC1_0 to XC1_132 in order. Bottom plates face v1.
+XC1_0 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_1 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_2 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_3 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_4 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_5 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_6 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_7 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_8 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_9 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_10 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_11 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_12 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_13 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_14 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_15 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_16 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_17 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_18 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_19 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_20 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_21 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_22 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_23 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_24 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_25 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_26 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_27 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_28 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_29 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_30 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_31 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_32 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_33 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_34 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_35 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_36 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_37 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_38 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_39 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_40 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_41 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_42 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_43 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_44 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_45 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_46 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_47 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_48 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_49 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_50 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_51 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_52 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_53 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_54 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_55 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_56 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_57 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_58 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_59 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_60 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_61 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_62 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_63 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_64 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_65 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_66 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_67 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_68 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_69 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_70 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_71 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_72 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_73 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_74 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_75 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_76 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_77 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_78 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_79 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_80 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_81 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_82 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_83 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_84 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_85 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_86 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_87 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_88 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_89 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_90 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_91 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_92 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_93 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_94 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_95 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_96 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_97 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_98 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_99 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_100 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_101 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_102 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_103 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_104 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_105 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_106 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_107 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_108 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_109 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_110 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_111 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_112 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_113 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_114 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_115 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_116 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_117 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_118 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_119 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_120 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_121 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_122 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_123 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_124 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_125 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_126 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_127 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_128 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_129 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_130 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_131 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
+XC1_132 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 
-* R1, 54.4 k at code 3
-* The unit value sits at 0.67 of 1 / (1.855e6 C1), because the CSA rise, both OTA loops and the buffer's
-* band limit add about 0.38 us to the peaking time at the output.
-XR1BASE v1 r1_0 vss sky130_fd_pr__res_high_po W=1.41 L=177.35 mult=1 m=1  $ 0.74 of 55.47 k
-XR1P0 r1_0 r1_1 vss sky130_fd_pr__res_high_po W=1.41 L=18.39 mult=1 m=1  $ 0.08 of unit
+* R1, 95.11 k at code 3
+* The real pole sits near 600 ns, slower than the pair, because R1's noise current falls as R1 grows.
+XR1BASE v1 r1_0 vss sky130_fd_pr__res_high_po W=1.41 L=263.37 mult=1 m=1  $ 0.64 of 95.11 k
+XR1P0 r1_0 r1_1 vss sky130_fd_pr__res_high_po W=1.41 L=48.67 mult=1 m=1  $ 0.12 of unit
 XSR1P0 r1_0 r1_1 ptrim0 vdd vss trimswb
-XR1P1 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=1.41 L=37.66 mult=1 m=1  $ 0.16 of unit
+XR1P1 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=1.41 L=98.22 mult=1 m=1  $ 0.24 of unit
 XSR1P1 r1_1 r1_2 ptrim1 vdd vss trimswb
-XR1P2 r1_2 pz vss sky130_fd_pr__res_high_po W=1.41 L=76.20 mult=1 m=1  $ 0.32 of unit
+XR1P2 r1_2 pz vss sky130_fd_pr__res_high_po W=1.41 L=197.31 mult=1 m=1  $ 0.48 of unit
 XSR1P2 r1_2 pz ptrim2 vdd vss trimswb
 .ends pzloop

@@ -20,19 +20,19 @@ C {devices/lab_pin.sym} 80 160 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 120 190 0 1 {name=l3 sig_type=std_logic lab=z0}
 C {devices/lab_pin.sym} 120 160 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {self-cascode, wide for low Vds of MN0} 160 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=MN0 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=MN0 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l5 sig_type=std_logic lab=z0}
 C {devices/lab_pin.sym} 500 160 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 160 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {ibias diode, 10 uA} 580 200 0 0 0.2 0.2 {}
+T {ibias diode, 10 uA, 32 um2 for 1/f} 580 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 160 0 0 {name=MN1C L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 130 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 960 190 0 1 {name=l11 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 960 160 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {self-cascode} 1000 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 160 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 160 0 0 {name=MN1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 130 0 1 {name=l13 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 1340 160 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1380 190 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 1760 160 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l19 sig_type=std_logic lab=z2}
 C {devices/lab_pin.sym} 1800 160 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {self-cascode} 1840 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 160 0 0 {name=MN2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 160 0 0 {name=MN2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 130 0 1 {name=l21 sig_type=std_logic lab=z2}
 C {devices/lab_pin.sym} 2180 160 0 0 {name=l22 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2220 190 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -81,127 +81,127 @@ C {devices/lab_pin.sym} 500 680 0 0 {name=l42 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 540 650 0 1 {name=l43 sig_type=std_logic lab=x_csa}
 C {devices/lab_pin.sym} 540 680 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {cascode, flat over the pin range} 580 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 680 0 0 {name=MP_ota1 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 680 0 0 {name=MP_ota1 L=8 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 960 710 0 1 {name=l45 sig_type=std_logic lab=x_ota1}
 C {devices/lab_pin.sym} 920 680 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 960 650 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 680 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {matches MP1, 10 uA} 1000 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 680 0 0 {name=MPC_ota1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {0.75 of MP1, 7.5 uA, OTA1's pair noise reaches the PZ line} 1000 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 680 0 0 {name=MPC_ota1 L=2 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 710 0 1 {name=l49 sig_type=std_logic lab=ib_ota1}
 C {devices/lab_pin.sym} 1340 680 0 0 {name=l50 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 1380 650 0 1 {name=l51 sig_type=std_logic lab=x_ota1}
 C {devices/lab_pin.sym} 1380 680 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {cascode, flat over the pin range} 1420 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 680 0 0 {name=MP_ota2 L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 680 0 0 {name=MP_ota2 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 710 0 1 {name=l53 sig_type=std_logic lab=x_ota2}
 C {devices/lab_pin.sym} 1760 680 0 0 {name=l54 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1800 650 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 680 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {matches MP1, 10 uA} 1840 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 680 0 0 {name=MPC_ota2 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {half of MP1, 5 uA} 1840 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 680 0 0 {name=MPC_ota2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 710 0 1 {name=l57 sig_type=std_logic lab=ib_ota2}
 C {devices/lab_pin.sym} 2180 680 0 0 {name=l58 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2220 650 0 1 {name=l59 sig_type=std_logic lab=x_ota2}
 C {devices/lab_pin.sym} 2220 680 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {cascode, flat over the pin range} 2260 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 940 0 0 {name=MP_buf L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 940 0 0 {name=MP_buf L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 970 0 1 {name=l61 sig_type=std_logic lab=x_buf}
 C {devices/lab_pin.sym} 80 940 0 0 {name=l62 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 910 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 940 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {matches MP1, 10 uA} 160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 940 0 0 {name=MPC_buf L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {half of MP1, 5 uA} 160 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 940 0 0 {name=MPC_buf L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l65 sig_type=std_logic lab=ib_buf}
 C {devices/lab_pin.sym} 500 940 0 0 {name=l66 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 540 910 0 1 {name=l67 sig_type=std_logic lab=x_buf}
 C {devices/lab_pin.sym} 540 940 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {cascode, flat over the pin range} 580 980 0 0 0.2 0.2 {}
 T {VG1 DIVIDER} 0 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1200 0 0 {name=RG0 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 100 1200 0 0 {name=RG0 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1170 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 100 1230 0 0 {name=l70 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 130 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RG1 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 130 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=RG1 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 1170 0 0 {name=l72 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 520 1230 0 0 {name=l73 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l74 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 550 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1200 0 0 {name=RG2 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 550 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 1200 0 0 {name=RG2 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 940 1170 0 0 {name=l75 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 940 1230 0 0 {name=l76 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l77 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 970 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 1200 0 0 {name=RG3 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 970 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 1200 0 0 {name=RG3 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1170 0 0 {name=l78 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} 1360 1230 0 0 {name=l79 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 1390 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 1200 0 0 {name=RG4 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 1390 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 1200 0 0 {name=RG4 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1170 0 0 {name=l81 sig_type=std_logic lab=g4}
 C {devices/lab_pin.sym} 1780 1230 0 0 {name=l82 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 1760 1200 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 1810 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1200 0 0 {name=RG5 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 1810 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1200 0 0 {name=RG5 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1170 0 0 {name=l84 sig_type=std_logic lab=g5}
 C {devices/lab_pin.sym} 2200 1230 0 0 {name=l85 sig_type=std_logic lab=g6}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 2230 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1460 0 0 {name=RG6 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 2230 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1460 0 0 {name=RG6 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1430 0 0 {name=l87 sig_type=std_logic lab=g6}
 C {devices/lab_pin.sym} 100 1490 0 0 {name=l88 sig_type=std_logic lab=g7}
 C {devices/lab_pin.sym} 80 1460 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 130 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1460 0 0 {name=RG7 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 130 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1460 0 0 {name=RG7 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 1430 0 0 {name=l90 sig_type=std_logic lab=g7}
 C {devices/lab_pin.sym} 520 1490 0 0 {name=l91 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 500 1460 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 550 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1460 0 0 {name=RG8 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 550 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 1460 0 0 {name=RG8 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 940 1430 0 0 {name=l93 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 940 1490 0 0 {name=l94 sig_type=std_logic lab=g9}
 C {devices/lab_pin.sym} 920 1460 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 970 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 1460 0 0 {name=RG9 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 970 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 1460 0 0 {name=RG9 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1430 0 0 {name=l96 sig_type=std_logic lab=g9}
 C {devices/lab_pin.sym} 1360 1490 0 0 {name=l97 sig_type=std_logic lab=g10}
 C {devices/lab_pin.sym} 1340 1460 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 1390 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1780 1460 0 0 {name=RG10 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 1390 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1780 1460 0 0 {name=RG10 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1430 0 0 {name=l99 sig_type=std_logic lab=g10}
 C {devices/lab_pin.sym} 1780 1490 0 0 {name=l100 sig_type=std_logic lab=g11}
 C {devices/lab_pin.sym} 1760 1460 0 0 {name=l101 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 1810 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1460 0 0 {name=RG11 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 1810 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1460 0 0 {name=RG11 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1430 0 0 {name=l102 sig_type=std_logic lab=g11}
 C {devices/lab_pin.sym} 2200 1490 0 0 {name=l103 sig_type=std_logic lab=g12}
 C {devices/lab_pin.sym} 2180 1460 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 2230 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 1720 0 0 {name=RG12 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 2230 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 1720 0 0 {name=RG12 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1690 0 0 {name=l105 sig_type=std_logic lab=g12}
 C {devices/lab_pin.sym} 100 1750 0 0 {name=l106 sig_type=std_logic lab=g13}
 C {devices/lab_pin.sym} 80 1720 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 130 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1720 0 0 {name=RG13 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 130 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1720 0 0 {name=RG13 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 1690 0 0 {name=l108 sig_type=std_logic lab=g13}
 C {devices/lab_pin.sym} 520 1750 0 0 {name=l109 sig_type=std_logic lab=g14}
 C {devices/lab_pin.sym} 500 1720 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 550 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1720 0 0 {name=RG14 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 550 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 1720 0 0 {name=RG14 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 940 1690 0 0 {name=l111 sig_type=std_logic lab=g14}
 C {devices/lab_pin.sym} 940 1750 0 0 {name=l112 sig_type=std_logic lab=g15}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 970 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 1720 0 0 {name=RG15 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 970 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1360 1720 0 0 {name=RG15 W=0.35 L=216 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1690 0 0 {name=l114 sig_type=std_logic lab=g15}
 C {devices/lab_pin.sym} 1360 1750 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1340 1720 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {40k unit, vg1 = vdd 8/16} 1390 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1720 0 0 {name=CG W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {200k unit, vg1 = vdd 8/16} 1390 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1720 0 0 {name=CG W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1690 0 0 {name=l117 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 1780 1750 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {10 pF, kT/C 20 uV} 1810 1760 0 0 0.2 0.2 {}
+T {20 pF, 10 kHz against the 800k divider, since vg1 noise reaches v1 with OTA1's noise gain} 1810 1760 0 0 0.2 0.2 {}
 T {VBL DIVIDER} 0 1860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1980 0 0 {name=RB0 W=1 L=125 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1950 0 0 {name=l119 sig_type=std_logic lab=vdd}
@@ -303,12 +303,12 @@ C {devices/lab_pin.sym} 520 2730 0 0 {name=l176 sig_type=std_logic lab=vblr}
 C {devices/lab_pin.sym} 520 2790 0 0 {name=l177 sig_type=std_logic lab=vss}
 T {10 pF, kT/C 20 uV} 550 2800 0 0 0.2 0.2 {}
 T {VBL FOLLOWER} 0 2900 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3020 0 0 {name=MPT L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3020 0 0 {name=MPT L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3050 0 1 {name=l178 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 80 3020 0 0 {name=l179 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 2990 0 1 {name=l180 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 3020 0 1 {name=l181 sig_type=std_logic lab=vdd}
-T {tail 5 uA} 160 3060 0 0 0.2 0.2 {}
+T {tail 10 uA, pair gm against the noise of its load} 160 3060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3020 0 0 {name=MPA L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 3050 0 1 {name=l182 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 500 3020 0 0 {name=l183 sig_type=std_logic lab=vbl}
@@ -321,31 +321,31 @@ C {devices/lab_pin.sym} 920 3020 0 0 {name=l187 sig_type=std_logic lab=vblr}
 C {devices/lab_pin.sym} 960 2990 0 1 {name=l188 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 960 3020 0 1 {name=l189 sig_type=std_logic lab=vdd}
 T {area for offset} 1000 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 3020 0 0 {name=MNA L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 3020 0 0 {name=MNA L=16 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2990 0 1 {name=l190 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1340 3020 0 0 {name=l191 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1380 3050 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 3020 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {mirror load, area for offset and 1/f} 1420 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 3020 0 0 {name=MNB L=8 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, 512 um2 for 1/f at the density of 16/8} 1420 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 3020 0 0 {name=MNB L=16 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 2990 0 1 {name=l194 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 1760 3020 0 0 {name=l195 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 1800 3050 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 3020 0 1 {name=l197 sig_type=std_logic lab=vss}
-T {mirror load, area for offset and 1/f} 1840 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 3020 0 0 {name=MNO L=8 W=92 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, 512 um2 for 1/f at the density of 16/8} 1840 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3020 0 0 {name=MNO L=16 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 2990 0 1 {name=l198 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 2180 3020 0 0 {name=l199 sig_type=std_logic lab=ob}
 C {devices/lab_pin.sym} 2220 3050 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 3020 0 1 {name=l201 sig_type=std_logic lab=vss}
-T {density of MNA, sinks 14 uA} 2260 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3280 0 0 {name=MPO L=8 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {density of MNA, sinks 10 uA} 2260 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3280 0 0 {name=MPO L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 3310 0 1 {name=l202 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 80 3280 0 0 {name=l203 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 120 3250 0 1 {name=l204 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 3280 0 1 {name=l205 sig_type=std_logic lab=vdd}
-T {10 uA pull-up} 160 3320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3280 0 0 {name=CCB W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {5 uA pull-up} 160 3320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3280 0 0 {name=CCB W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3250 0 0 {name=l206 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 520 3310 0 0 {name=l207 sig_type=std_logic lab=vbl}
 T {Miller} 550 3320 0 0 0.2 0.2 {}

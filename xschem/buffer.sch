@@ -18,12 +18,12 @@ C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=n1g}
 T {Each amplifier's inverting input gate (n2g, n1g) is a port beside its feedback node (n2, n1).} -300 -70 0 0 0.2 0.2 {}
 T {The level above joins each pair, and a loop bench opens the loop between them.} -300 -50 0 0 0.2 0.2 {}
 T {BIAS} 0 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MB0 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 160 0 0 {name=MB0 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 80 160 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 120 190 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 160 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {ib diode, 10 uA} 160 200 0 0 0.2 0.2 {}
+T {ib diode, 5 uA} 160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 160 0 0 {name=RNB W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l5 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 520 190 0 0 {name=l6 sig_type=std_logic lab=nb}
@@ -121,36 +121,36 @@ C {devices/lab_pin.sym} 540 970 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 940 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {sets the quiescent current of MN} 580 980 0 0 0.2 0.2 {}
 T {OUTPUT AMPLIFIER} 0 1080 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=M1 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1200 0 0 {name=M1 L=2 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 1170 0 1 {name=l66 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 80 1200 0 0 {name=l67 sig_type=std_logic lab=n2g}
 C {devices/lab_pin.sym} 120 1230 0 1 {name=l68 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 120 1200 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {12.5 uA, large area for 1/f} 160 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=M2 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA, 480 um2 for 1/f, since out has no high pass after it} 160 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1200 0 0 {name=M2 L=2 W=240 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 1170 0 1 {name=l70 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l71 sig_type=std_logic lab=v2}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l72 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l73 sig_type=std_logic lab=vss}
-T {12.5 uA, large area for 1/f} 580 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1200 0 0 {name=M3 L=2 W=10 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA, 480 um2 for 1/f, since out has no high pass after it} 580 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1200 0 0 {name=M3 L=2 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1170 0 1 {name=l74 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l75 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 960 1230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l77 sig_type=std_logic lab=vss}
-T {tail 25 uA} 1000 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1200 0 0 {name=M4 L=4 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 30 uA} 1000 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1200 0 0 {name=M4 L=4 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1230 0 1 {name=l78 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1380 1170 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 1200 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {17.5 uA, long L for low gm} 1420 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1200 0 0 {name=M5 L=4 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 uA, long L for low gm} 1420 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1200 0 0 {name=M5 L=4 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l82 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 1760 1200 0 0 {name=l83 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1800 1170 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 1200 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {17.5 uA, long L for low gm} 1840 1240 0 0 0.2 0.2 {}
+T {20 uA, long L for low gm} 1840 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1200 0 0 {name=M6 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l86 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l87 sig_type=std_logic lab=vbpc}
@@ -214,85 +214,60 @@ T {output sink, 4x MND} 1000 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1720 0 0 {name=CCP W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1690 0 0 {name=l126 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1360 1750 0 0 {name=l127 sig_type=std_logic lab=out}
-T {Miller, PM 80 with 2 pF} 1390 1760 0 0 0.2 0.2 {}
+T {Miller, out drives the output pole's RO into CO} 1390 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1720 0 0 {name=CCN W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1690 0 0 {name=l128 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1780 1750 0 0 {name=l129 sig_type=std_logic lab=out}
-T {Miller, PM 80 with 2 pF} 1810 1760 0 0 0.2 0.2 {}
+T {Miller, out drives the output pole's RO into CO} 1810 1760 0 0 0.2 0.2 {}
 T {GAIN NETWORK} 0 1860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1980 0 0 {name=RG0 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1950 0 0 {name=l130 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 100 2010 0 0 {name=l131 sig_type=std_logic lab=ng1}
 C {devices/lab_pin.sym} 80 1980 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 130 2020 0 0 0.2 0.2 {}
+T {6.6k unit, gain 1 + 3/2 = 2.5} 130 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 1980 0 0 {name=RG1 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l133 sig_type=std_logic lab=ng1}
-C {devices/lab_pin.sym} 520 2010 0 0 {name=l134 sig_type=std_logic lab=ng2}
+C {devices/lab_pin.sym} 520 2010 0 0 {name=l134 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 500 1980 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 550 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 1980 0 0 {name=RG2 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 940 1950 0 0 {name=l136 sig_type=std_logic lab=ng2}
-C {devices/lab_pin.sym} 940 2010 0 0 {name=l137 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 920 1980 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 970 2020 0 0 0.2 0.2 {}
+T {6.6k unit, gain 1 + 3/2 = 2.5} 550 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 1980 0 0 {name=RF0 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1950 0 0 {name=l139 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1360 2010 0 0 {name=l140 sig_type=std_logic lab=nf1}
 C {devices/lab_pin.sym} 1340 1980 0 0 {name=l141 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 1390 2020 0 0 0.2 0.2 {}
+T {6.6k unit, gain 1 + 3/2 = 2.5} 1390 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 1980 0 0 {name=RF1 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1950 0 0 {name=l142 sig_type=std_logic lab=nf1}
 C {devices/lab_pin.sym} 1780 2010 0 0 {name=l143 sig_type=std_logic lab=nf2}
 C {devices/lab_pin.sym} 1760 1980 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 1810 2020 0 0 0.2 0.2 {}
+T {6.6k unit, gain 1 + 3/2 = 2.5} 1810 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 1980 0 0 {name=RF2 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2200 1950 0 0 {name=l145 sig_type=std_logic lab=nf2}
-C {devices/lab_pin.sym} 2200 2010 0 0 {name=l146 sig_type=std_logic lab=nf3}
+C {devices/lab_pin.sym} 2200 2010 0 0 {name=l146 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2180 1980 0 0 {name=l147 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 2230 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 2240 0 0 {name=RF3 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 100 2210 0 0 {name=l148 sig_type=std_logic lab=nf3}
-C {devices/lab_pin.sym} 100 2270 0 0 {name=l149 sig_type=std_logic lab=nf4}
-C {devices/lab_pin.sym} 80 2240 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 130 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 2240 0 0 {name=RF4 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 520 2210 0 0 {name=l151 sig_type=std_logic lab=nf4}
-C {devices/lab_pin.sym} 520 2270 0 0 {name=l152 sig_type=std_logic lab=nf5}
-C {devices/lab_pin.sym} 500 2240 0 0 {name=l153 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 550 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 2240 0 0 {name=RF5 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 940 2210 0 0 {name=l154 sig_type=std_logic lab=nf5}
-C {devices/lab_pin.sym} 940 2270 0 0 {name=l155 sig_type=std_logic lab=nf6}
-C {devices/lab_pin.sym} 920 2240 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 970 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1360 2240 0 0 {name=RF6 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1360 2210 0 0 {name=l157 sig_type=std_logic lab=nf6}
-C {devices/lab_pin.sym} 1360 2270 0 0 {name=l158 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1340 2240 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {7k unit, gain 10/3} 1390 2280 0 0 0.2 0.2 {}
+T {6.6k unit, gain 1 + 3/2 = 2.5} 2230 2020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 2240 0 0 {name=CF W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 2210 0 0 {name=l160 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1780 2270 0 0 {name=l161 sig_type=std_logic lab=out}
-T {band limit near 1.4 MHz for noise} 1810 2280 0 0 0.2 0.2 {}
+T {loop phase lead near 7 MHz} 1810 2280 0 0 0.2 0.2 {}
 T {REFERENCE AMPLIFIER} 0 2380 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=M21 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2500 0 0 {name=M21 L=4 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2470 0 1 {name=l162 sig_type=std_logic lab=o1d}
 C {devices/lab_pin.sym} 80 2500 0 0 {name=l163 sig_type=std_logic lab=n1g}
 C {devices/lab_pin.sym} 120 2530 0 1 {name=l164 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 120 2500 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {7.5 uA, large area for 1/f} 160 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2500 0 0 {name=M22 L=2 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA, 640 um2 for 1/f} 160 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2500 0 0 {name=M22 L=4 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 2470 0 1 {name=l166 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 500 2500 0 0 {name=l167 sig_type=std_logic lab=vg1}
 C {devices/lab_pin.sym} 540 2530 0 1 {name=l168 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 540 2500 0 1 {name=l169 sig_type=std_logic lab=vss}
-T {7.5 uA, large area for 1/f} 580 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 2500 0 0 {name=M23 L=2 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {15 uA, 640 um2 for 1/f} 580 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 2500 0 0 {name=M23 L=2 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 2470 0 1 {name=l170 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 920 2500 0 0 {name=l171 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 960 2530 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 2500 0 1 {name=l173 sig_type=std_logic lab=vss}
-T {tail 15 uA} 1000 2540 0 0 0.2 0.2 {}
+T {tail 30 uA} 1000 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2500 0 0 {name=M24 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 2530 0 1 {name=l174 sig_type=std_logic lab=o1d}
 C {devices/lab_pin.sym} 1340 2500 0 0 {name=l175 sig_type=std_logic lab=o1d}
@@ -310,7 +285,7 @@ C {devices/lab_pin.sym} 2220 2530 0 1 {name=l182 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 2180 2500 0 0 {name=l183 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2220 2470 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 2500 0 1 {name=l185 sig_type=std_logic lab=vdd}
-T {sources 14 uA, density of M24} 2260 2540 0 0 0.2 0.2 {}
+T {sources 36 uA into RG and M27, density of M24} 2260 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2760 0 0 {name=M27 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2730 0 1 {name=l186 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 80 2760 0 0 {name=l187 sig_type=std_logic lab=nb}
@@ -330,17 +305,22 @@ C {sky130_fd_pr/res_high_po.sym} 1360 2760 0 0 {name=RH0 W=1 L=61.3 mult=1 model
 C {devices/lab_pin.sym} 1360 2730 0 0 {name=l195 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1360 2790 0 0 {name=l196 sig_type=std_logic lab=nh1}
 C {devices/lab_pin.sym} 1340 2760 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {20k unit, y = vg1 + 3/7 (vg1 - vbl)} 1390 2800 0 0 0.2 0.2 {}
+T {20k unit, y = vg1 + 2/3 (vg1 - vbl)} 1390 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1780 2760 0 0 {name=RH1 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1780 2730 0 0 {name=l198 sig_type=std_logic lab=nh1}
 C {devices/lab_pin.sym} 1780 2790 0 0 {name=l199 sig_type=std_logic lab=nh2}
 C {devices/lab_pin.sym} 1760 2760 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {20k unit, y = vg1 + 3/7 (vg1 - vbl)} 1810 2800 0 0 0.2 0.2 {}
+T {20k unit, y = vg1 + 2/3 (vg1 - vbl)} 1810 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 2760 0 0 {name=RH2 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2200 2730 0 0 {name=l201 sig_type=std_logic lab=nh2}
-C {devices/lab_pin.sym} 2200 2790 0 0 {name=l202 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2200 2790 0 0 {name=l202 sig_type=std_logic lab=nh3}
 C {devices/lab_pin.sym} 2180 2760 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {20k unit, y = vg1 + 3/7 (vg1 - vbl)} 2230 2800 0 0 0.2 0.2 {}
+T {20k unit, y = vg1 + 2/3 (vg1 - vbl)} 2230 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2620 2760 0 0 {name=RH3 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 2620 2730 0 0 {name=l301 sig_type=std_logic lab=nh3}
+C {devices/lab_pin.sym} 2620 2790 0 0 {name=l302 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2600 2760 0 0 {name=l303 sig_type=std_logic lab=vss}
+T {20k unit, y = vg1 + 2/3 (vg1 - vbl)} 2650 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 3020 0 0 {name=RL0 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 2990 0 0 {name=l204 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 100 3050 0 0 {name=l205 sig_type=std_logic lab=nl1}
@@ -368,15 +348,14 @@ C {devices/lab_pin.sym} 1760 3020 0 0 {name=l218 sig_type=std_logic lab=vss}
 T {20k unit} 1810 3060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 3020 0 0 {name=RL5 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2200 2990 0 0 {name=l219 sig_type=std_logic lab=nl5}
-C {devices/lab_pin.sym} 2200 3050 0 0 {name=l220 sig_type=std_logic lab=nl6}
+C {devices/lab_pin.sym} 2200 3050 0 0 {name=l220 sig_type=std_logic lab=vbl}
 C {devices/lab_pin.sym} 2180 3020 0 0 {name=l221 sig_type=std_logic lab=vss}
 T {20k unit} 2230 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 3280 0 0 {name=RL6 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 100 3250 0 0 {name=l222 sig_type=std_logic lab=nl6}
-C {devices/lab_pin.sym} 100 3310 0 0 {name=l223 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 80 3280 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {20k unit} 130 3320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3280 0 0 {name=C2 W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 3250 0 0 {name=l225 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 520 3310 0 0 {name=l226 sig_type=std_logic lab=y}
-T {20 pF, filters the noise of y near 130 kHz} 550 3320 0 0 0.2 0.2 {}
+T {20 pF, with C2B filters the noise of y and RH near 50 kHz} 550 3320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 3280 0 0 {name=C2B W=100 L=100 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 940 3250 0 0 {name=l313 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 940 3310 0 0 {name=l314 sig_type=std_logic lab=y}
+T {20 pF, with C2 filters the noise of y and RH near 50 kHz} 970 3320 0 0 0.2 0.2 {}

@@ -15,49 +15,49 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {bias diode, 10 uA from ib} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M5 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {bias diode, 5 uA from ib} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M5 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l6 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 330 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {tail 40 uA, 4x M0} 360 280 0 0 0.2 0.2 {}
+T {tail 50 uA, 10x M0} 360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=M1 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 120 0 1 {name=l9 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 180 150 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 220 180 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 150 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {weak inversion, gm 0.45 mS for 11 nV/rtHz, lvt keeps M5 saturated at 0.855 V} 260 130 0 0 0.2 0.2 {}
+T {weak inversion at 25 uA, gm 0.7 mS, lvt keeps M5 saturated at 0.855 V} 260 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 150 0 0 {name=M2 L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 120 0 1 {name=l13 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 430 150 0 0 {name=l14 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 470 180 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 470 150 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {matched to M1} 510 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M3 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M3 L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l17 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {lvt at 20 uA, low gm against the pair} 260 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=M4 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt at 25 uA, L 2 for 1/f, W/L 16 for the headroom of M6} 260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 0 0 0 {name=M4 L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 30 0 1 {name=l21 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 430 0 0 0 {name=l22 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 470 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 470 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {matched to M3} 510 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=M6 L=1 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 0 0 0 {name=M6 L=2 W=19.2 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 770 30 0 1 {name=l25 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 730 0 0 0 {name=l26 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 770 -30 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 770 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {3x M4 at 60 uA, no systematic offset} 810 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=M7 L=1 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.6x M4 at 15 uA, no systematic offset, Vov 0.35 V at the 100 fC peak} 810 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 300 0 0 {name=M7 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 270 0 1 {name=l29 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 730 300 0 0 {name=l30 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 730 300 0 0 {name=l30 sig_type=std_logic lab=sinkg}
 C {devices/lab_pin.sym} 770 330 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 770 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {sink 60 uA, 6x M0, OTA1 sinks C1 and Ra current on fast edges} 810 280 0 0 0.2 0.2 {}
+T {sink 15 uA, 3x M0, class AB through CAC} 810 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 150 0 0 {name=R1 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l33 sig_type=std_logic lab=first}
 C {devices/lab_pin.sym} 600 180 0 0 {name=l34 sig_type=std_logic lab=zero}
@@ -76,3 +76,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 300 0 0 {name=C1 model=cap_mim_m3_1 W=38.7
 C {devices/lab_pin.sym} 600 270 0 0 {name=l41 sig_type=std_logic lab=zero}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l42 sig_type=std_logic lab=out}
 T {Miller 3 pF, 13 V/us} 660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l43 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 900 530 0 0 {name=l44 sig_type=std_logic lab=sinkg}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l45 sig_type=std_logic lab=vss}
+T {560 k, sink bias below 90 kHz with CAC} 960 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 500 0 0 {name=CAC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 470 0 0 {name=l46 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 1200 530 0 0 {name=l47 sig_type=std_logic lab=sinkg}
+T {3.2 pF, M7 follows first on fast edges, so OTA1 sinks the C1 and Ra current of 100 fC} 1260 480 0 0 0.2 0.2 {}
