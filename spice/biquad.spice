@@ -9,49 +9,49 @@ xloop v1 v2 sum sum vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib vdd vss bql
 XOTA vg1 sense v2 ib vdd vss ota
 
 * RESISTORS
-* For the pair and the gain Rb / Ra = 1.67 with C2 and C3 below, this split of Rb and Rc gives the least
-* resistor noise at v1 that keeps Ra near 12 k, the load that OTA1 can sink at 100 fC.
+* With C2 and C3 below, this split of Rb and Rc gives close to the least resistor noise at v1 for the pair
+* and the gain Rb / Ra = 1.4, with Ra near 12 k, the load that OTA1 can sink at 100 fC.
 
 * Ra, input
-XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=28.60 mult=1 m=1  $ 0.64 of 10.61 k
-XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=4.65 mult=1 m=1  $ 0.12 of unit
+XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=29.15 mult=1 m=1  $ 0.64 of 10.81 k
+XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=4.75 mult=1 m=1  $ 0.12 of unit
 XSRAP0 ra_0 ra_1 ptrim0 vdd vss trimswb
-XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=10.18 mult=1 m=1  $ 0.24 of unit
+XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=10.38 mult=1 m=1  $ 0.24 of unit
 XSRAP1 ra_1 ra_2 ptrim1 vdd vss trimswb
-XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=21.23 mult=1 m=1  $ 0.48 of unit
+XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=21.64 mult=1 m=1  $ 0.48 of unit
 XSRAP2 ra_2 ra_3 ptrim2 vdd vss trimswb
-* gain segments, 282 ohm LSB, about 2.4% of Ra a step, twice as wide for their low value
-XRAG0 ra_3 ra_4 vss sky130_fd_pr__res_high_po W=2.85 L=1.60 mult=1 m=1  $ 1 LSB
+* gain segments, 287 ohm LSB, about 2.4% of Ra a step, twice as wide for their low value
+XRAG0 ra_3 ra_4 vss sky130_fd_pr__res_high_po W=2.85 L=1.64 mult=1 m=1  $ 1 LSB
 XSRAG0 ra_3 ra_4 gtrim0 vdd vss trimsw
-XRAG1 ra_4 ra_5 vss sky130_fd_pr__res_high_po W=2.85 L=4.07 mult=1 m=1  $ 2 LSB
+XRAG1 ra_4 ra_5 vss sky130_fd_pr__res_high_po W=2.85 L=4.16 mult=1 m=1  $ 2 LSB
 XSRAG1 ra_4 ra_5 gtrim1 vdd vss trimsw
-XRAG2 ra_5 x vss sky130_fd_pr__res_high_po W=2.85 L=9.02 mult=1 m=1  $ 4 LSB
+XRAG2 ra_5 x vss sky130_fd_pr__res_high_po W=2.85 L=9.20 mult=1 m=1  $ 4 LSB
 XSRAG2 ra_5 x gtrim2 vdd vss trimsw
 
 * Rb, feedback to v2
-XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=44.72 mult=1 m=1  $ 0.64 of 16.41 k
-XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=7.67 mult=1 m=1  $ 0.12 of unit
+XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=45.57 mult=1 m=1  $ 0.64 of 16.72 k
+XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=7.83 mult=1 m=1  $ 0.12 of unit
 XSRBP0 rb_0 rb_1 ptrim0 vdd vss trimswb
-XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=16.22 mult=1 m=1  $ 0.24 of unit
+XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=16.54 mult=1 m=1  $ 0.24 of unit
 XSRBP1 rb_1 rb_2 ptrim1 vdd vss trimswb
-XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=33.32 mult=1 m=1  $ 0.48 of unit
+XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=33.95 mult=1 m=1  $ 0.48 of unit
 XSRBP2 rb_2 x ptrim2 vdd vss trimswb
 
 * Rc, to the summing node
-XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=12.38 mult=1 m=1  $ 0.64 of 4.77 k
-XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=1.61 mult=1 m=1  $ 0.12 of unit
+XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=12.63 mult=1 m=1  $ 0.64 of 4.86 k
+XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=1.65 mult=1 m=1  $ 0.12 of unit
 XSRCP0 rc_0 rc_1 ptrim0 vdd vss trimswb
-XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=4.09 mult=1 m=1  $ 0.24 of unit
+XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=4.19 mult=1 m=1  $ 0.24 of unit
 XSRCP1 rc_1 rc_2 ptrim1 vdd vss trimswb
-XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=9.07 mult=1 m=1  $ 0.48 of unit
+XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=9.25 mult=1 m=1  $ 0.48 of unit
 XSRCP2 rc_2 x ptrim2 vdd vss trimswb
 
 * CAPACITORS
-* The pair sits near 6.5 Mrad/s with Q = 0.54 at code 3. It is faster than the real pole, and the output
+* The pair sits near 6.2 Mrad/s with Q = 0.56 at code 3. It is faster than the real pole, and the output
 * pole of the buffer follows it.
 
 * C2, 38 units from x to vss
-* C2 / C3 = 3.17 sits just above the least ratio 4 Q^2 (1 + G) = 3.11 that the pair allows.
+* C2 / C3 = 3.17 sits above the least ratio 4 Q^2 (1 + G) = 3.06 that the pair allows.
 XC2_0 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_1 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC2_2 x vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1

@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 1380 450 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 420 0 1 {name=l37 sig_type=std_logic lab=vss}
 T {low W/L sets cascode margin} 1420 460 0 0 0.2 0.2 {}
 T {CLASS-AB BIAS} 0 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 680 0 0 {name=MPD L=1 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 680 0 0 {name=MPD L=1 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 710 0 1 {name=l38 sig_type=std_logic lab=xab}
 C {devices/lab_pin.sym} 80 680 0 0 {name=l39 sig_type=std_logic lab=xab}
 C {devices/lab_pin.sym} 120 650 0 1 {name=l40 sig_type=std_logic lab=vdd}
@@ -96,25 +96,25 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 680 0 0 {name=CABN W=25 L=25 MF=1 model=c
 C {devices/lab_pin.sym} 1360 650 0 0 {name=l48 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 1360 710 0 0 {name=l49 sig_type=std_logic lab=vss}
 T {filters the class-AB bias noise} 1390 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 680 0 0 {name=MB4 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 680 0 0 {name=MB4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 650 0 1 {name=l50 sig_type=std_logic lab=vabp}
 C {devices/lab_pin.sym} 1760 680 0 0 {name=l51 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1800 710 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 680 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {2.5 uA} 1840 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 680 0 0 {name=MBP5 L=4 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5 uA} 1840 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 680 0 0 {name=MBP5 L=4 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 710 0 1 {name=l54 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 2180 680 0 0 {name=l55 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2220 650 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 680 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {2.5 uA} 2260 720 0 0 0.2 0.2 {}
+T {5 uA} 2260 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 940 0 0 {name=MABND L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 910 0 1 {name=l58 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 80 940 0 0 {name=l59 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 120 970 0 1 {name=l60 sig_type=std_logic lab=yab}
 C {devices/lab_pin.sym} 120 940 0 1 {name=l61 sig_type=std_logic lab=vss}
 T {MABN replica} 160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 940 0 0 {name=MND L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 940 0 0 {name=MND L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 540 910 0 1 {name=l62 sig_type=std_logic lab=yab}
 C {devices/lab_pin.sym} 500 940 0 0 {name=l63 sig_type=std_logic lab=yab}
 C {devices/lab_pin.sym} 540 970 0 1 {name=l64 sig_type=std_logic lab=vss}
@@ -139,18 +139,18 @@ C {devices/lab_pin.sym} 920 1200 0 0 {name=l75 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 960 1230 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1200 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {tail 30 uA} 1000 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1200 0 0 {name=M4 L=4 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1200 0 0 {name=M4 L=4 W=120 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1230 0 1 {name=l78 sig_type=std_logic lab=f1}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l79 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1380 1170 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 1200 0 1 {name=l81 sig_type=std_logic lab=vdd}
-T {20 uA, long L for low gm} 1420 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1200 0 0 {name=M5 L=4 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {25 uA, long L for low gm} 1420 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 1200 0 0 {name=M5 L=4 W=120 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l82 sig_type=std_logic lab=f2}
 C {devices/lab_pin.sym} 1760 1200 0 0 {name=l83 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1800 1170 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 1200 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {20 uA, long L for low gm} 1840 1240 0 0 0.2 0.2 {}
+T {25 uA, long L for low gm} 1840 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1200 0 0 {name=M6 L=0.5 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1230 0 1 {name=l86 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 2180 1200 0 0 {name=l87 sig_type=std_logic lab=vbpc}
@@ -175,18 +175,18 @@ C {devices/lab_pin.sym} 920 1460 0 0 {name=l99 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 960 1490 0 1 {name=l100 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 960 1460 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {mirror cascode} 1000 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 1460 0 0 {name=M10 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 1460 0 0 {name=M10 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 1430 0 1 {name=l102 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 1340 1460 0 0 {name=l103 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1380 1490 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 1460 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {5 uA, long L for low gm} 1420 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 1460 0 0 {name=M11 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA, long L for low gm, slew 4 V/us into CCP} 1420 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1460 0 0 {name=M11 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1430 0 1 {name=l106 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 1760 1460 0 0 {name=l107 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1800 1490 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 1460 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {5 uA, long L for low gm} 1840 1500 0 0 0.2 0.2 {}
+T {10 uA, long L for low gm, slew 4 V/us into CCP} 1840 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1460 0 0 {name=MABP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1490 0 1 {name=l110 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2180 1460 0 0 {name=l111 sig_type=std_logic lab=vabp}
@@ -199,26 +199,26 @@ C {devices/lab_pin.sym} 80 1720 0 0 {name=l115 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 120 1750 0 1 {name=l116 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 120 1720 0 1 {name=l117 sig_type=std_logic lab=vss}
 T {class-AB control} 160 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1720 0 0 {name=MP L=1 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1720 0 0 {name=MP L=1 W=36 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 540 1750 0 1 {name=l118 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 500 1720 0 0 {name=l119 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 540 1690 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 540 1720 0 1 {name=l121 sig_type=std_logic lab=vdd}
-T {output source, 4x MPD} 580 1760 0 0 0.2 0.2 {}
+T {output source, 2x MPD, 10 uA at rest, wide to charge CO at 1.3 V on 1.71 V} 580 1760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1720 0 0 {name=MN L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1690 0 1 {name=l122 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 920 1720 0 0 {name=l123 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 960 1750 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 960 1720 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {output sink, 4x MND} 1000 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1720 0 0 {name=CCP W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {output sink, 2x MND, 10 uA at rest} 1000 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 1720 0 0 {name=CCP W=34.3 L=34.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1360 1690 0 0 {name=l126 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1360 1750 0 0 {name=l127 sig_type=std_logic lab=out}
-T {Miller, out drives the output pole's RO into CO} 1390 1760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1720 0 0 {name=CCN W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller 2.35 pF, out drives the output pole's RO into CO} 1390 1760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1720 0 0 {name=CCN W=34.3 L=34.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 1690 0 0 {name=l128 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 1780 1750 0 0 {name=l129 sig_type=std_logic lab=out}
-T {Miller, out drives the output pole's RO into CO} 1810 1760 0 0 0.2 0.2 {}
+T {Miller 2.35 pF, out drives the output pole's RO into CO} 1810 1760 0 0 0.2 0.2 {}
 T {GAIN NETWORK} 0 1860 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 100 1980 0 0 {name=RG0 W=1 L=20.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 100 1950 0 0 {name=l130 sig_type=std_logic lab=y}
@@ -292,10 +292,10 @@ C {devices/lab_pin.sym} 80 2760 0 0 {name=l187 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 2790 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2760 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {5 uA sink} 160 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2760 0 0 {name=CC1 W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2760 0 0 {name=CC1 W=42.4 L=42.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2730 0 0 {name=l190 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 520 2790 0 0 {name=l191 sig_type=std_logic lab=y}
-T {Miller} 550 2800 0 0 0.2 0.2 {}
+T {Miller 3.6 pF for the 30 uA pair} 550 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 940 2760 0 0 {name=RZ1 W=1 L=30 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 940 2730 0 0 {name=l192 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 940 2790 0 0 {name=l193 sig_type=std_logic lab=o1}

@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 320 120 0 1 {name=l9 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 150 0 0 {name=l10 sig_type=std_logic lab=bit_b}
 C {devices/lab_pin.sym} 320 180 0 1 {name=l11 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 320 150 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {closed while bit is low, about 60 ohm at 0.9 V against the 0.65k Rc LSB} 360 130 0 0 0.2 0.2 {}
+T {closed while bit is low, about 60 ohm at 0.9 V against the 0.58k Rc LSB} 360 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M4 L=0.35 W=120 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l13 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l14 sig_type=std_logic lab=bit}
