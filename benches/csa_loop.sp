@@ -10,7 +10,8 @@ xbias ibias ib_csa ib_ota1 ib_ota2 ib_buf vg1 vbl vdd vss bias
 xcsa in ing pz vo vtp tp_en ib_csa vdd vss csa
 xpz pz v1 vg1 ptrim2 ptrim1 ptrim0 ib_ota1 vdd vss pzstage
 xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib_ota2 vdd vss biquad
-xbuf v2 vg1 vbl out ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
+xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
+xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
 cwvo vo vss 100f
 cwpz pz vss 300f

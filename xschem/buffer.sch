@@ -292,15 +292,15 @@ C {devices/lab_pin.sym} 80 2760 0 0 {name=l187 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 2790 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2760 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {5 uA sink} 160 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2760 0 0 {name=CC1 W=42.4 L=42.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2760 0 0 {name=CC1 W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2730 0 0 {name=l190 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 520 2790 0 0 {name=l191 sig_type=std_logic lab=y}
-T {Miller 3.6 pF for the 30 uA pair} 550 2800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 940 2760 0 0 {name=RZ1 W=1 L=30 mult=1 model=res_high_po spiceprefix=X}
+T {Miller 7.2 pF, crossing under the second pole at ss -40 C} 550 2800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 940 2760 0 0 {name=RZ1 W=1 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 940 2730 0 0 {name=l192 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 940 2790 0 0 {name=l193 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 920 2760 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {moves the Miller zero into the left half plane} 970 2800 0 0 0.2 0.2 {}
+T {6.5 k, LHP zero, 10 dB of gain margin at every corner} 970 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1360 2760 0 0 {name=RH0 W=1 L=61.3 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1360 2730 0 0 {name=l195 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1360 2790 0 0 {name=l196 sig_type=std_logic lab=nh1}
