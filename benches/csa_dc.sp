@@ -51,7 +51,7 @@ let sat_mpc = abs(@m.xcsa.xmpc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xmpc
 let sat_mp3 = abs(@m.xcsa.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mpf = abs(@m.xcsa.xmpf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xmpf.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mfol = abs(@m.xcsa.xmfol.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xmfol.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let sat_mf = abs(@m.xcsa.xmf.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcsa.xmf.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_mf = abs(@m.xcsa.xmf.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xmf.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mpr = abs(@m.xcsa.xmpr.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcsa.xmpr.msky130_fd_pr__pfet_01v8[vdsat])
 print sat_m1 sat_mn1 sat_mnc sat_mpc sat_mp3 sat_mpf sat_mfol sat_mf sat_mpr
 .endc
