@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist test pytest signoff pulse noise-breakdown trim-sweep sizing clean
+.PHONY: all netlist test pytest signoff pulse noise-breakdown trim-sweep copy-ratio sizing clean
 
 all: netlist
 
@@ -41,6 +41,13 @@ noise-breakdown: netlist
 
 trim-sweep: netlist
 	signoff sim signoff/topcsa.toml trim_sweep --corner $(CORNER)
+
+# 100 fixed mismatch seeds of the PZ copy ratio at tt, summarized in doc/copy_ratio.md
+COPY_RATIO_RUN := signoff sim signoff/topcsa.toml copy_ratio --corner tt --samples 100
+
+copy-ratio: netlist
+	$(COPY_RATIO_RUN)
+	python3 -m topcsa.copy_ratio build/signoff/topcsa.sim.copy_ratio/spec/copy_ratio --samples 100 --command "$(COPY_RATIO_RUN)"
 
 sizing:
 	python3 -m topcsa.sizing
