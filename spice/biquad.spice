@@ -13,12 +13,12 @@ XOTA vg1 sense v2 ib vdd vss ota
 * and the gain Rb / Ra = 1.4, with Ra near 12 k, the load that OTA1 can sink at 100 fC.
 
 * Ra, input
-XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=29.15 mult=1 m=1  $ 0.64 of 10.81 k
-XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=4.75 mult=1 m=1  $ 0.12 of unit
+XRABASE v1 ra_0 vss sky130_fd_pr__res_high_po W=1.41 L=31.09 mult=1 m=1  $ 0.64 of 11.53 k
+XRAP0 ra_0 ra_1 vss sky130_fd_pr__res_high_po W=1.41 L=5.07 mult=1 m=1  $ 0.12 of unit
 XSRAP0 ra_0 ra_1 ptrim0 vdd vss trimswb
-XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=10.38 mult=1 m=1  $ 0.24 of unit
+XRAP1 ra_1 ra_2 vss sky130_fd_pr__res_high_po W=1.41 L=11.07 mult=1 m=1  $ 0.24 of unit
 XSRAP1 ra_1 ra_2 ptrim1 vdd vss trimswb
-XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=21.64 mult=1 m=1  $ 0.48 of unit
+XRAP2 ra_2 ra_3 vss sky130_fd_pr__res_high_po W=1.41 L=23.08 mult=1 m=1  $ 0.48 of unit
 XSRAP2 ra_2 ra_3 ptrim2 vdd vss trimswb
 * gain segments, 287 ohm LSB, about 2.4% of Ra a step, twice as wide for their low value
 XRAG0 ra_3 ra_4 vss sky130_fd_pr__res_high_po W=2.85 L=1.64 mult=1 m=1  $ 1 LSB
@@ -29,25 +29,25 @@ XRAG2 ra_5 x vss sky130_fd_pr__res_high_po W=2.85 L=9.20 mult=1 m=1  $ 4 LSB
 XSRAG2 ra_5 x gtrim2 vdd vss trimsw
 
 * Rb, feedback to v2
-XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=45.57 mult=1 m=1  $ 0.64 of 16.72 k
-XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=7.83 mult=1 m=1  $ 0.12 of unit
+XRBBASE v2 rb_0 vss sky130_fd_pr__res_high_po W=1.41 L=48.61 mult=1 m=1  $ 0.64 of 17.83 k
+XRBP0 rb_0 rb_1 vss sky130_fd_pr__res_high_po W=1.41 L=8.35 mult=1 m=1  $ 0.12 of unit
 XSRBP0 rb_0 rb_1 ptrim0 vdd vss trimswb
-XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=16.54 mult=1 m=1  $ 0.24 of unit
+XRBP1 rb_1 rb_2 vss sky130_fd_pr__res_high_po W=1.41 L=17.64 mult=1 m=1  $ 0.24 of unit
 XSRBP1 rb_1 rb_2 ptrim1 vdd vss trimswb
-XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=33.95 mult=1 m=1  $ 0.48 of unit
+XRBP2 rb_2 x vss sky130_fd_pr__res_high_po W=1.41 L=36.21 mult=1 m=1  $ 0.48 of unit
 XSRBP2 rb_2 x ptrim2 vdd vss trimswb
 
 * Rc, to the summing node
-XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=12.63 mult=1 m=1  $ 0.64 of 4.86 k
-XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=1.65 mult=1 m=1  $ 0.12 of unit
+XRCBASE sum rc_0 vss sky130_fd_pr__res_high_po W=1.41 L=13.47 mult=1 m=1  $ 0.64 of 5.18 k
+XRCP0 rc_0 rc_1 vss sky130_fd_pr__res_high_po W=1.41 L=1.76 mult=1 m=1  $ 0.12 of unit
 XSRCP0 rc_0 rc_1 ptrim0 vdd vss trimswb
-XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=4.19 mult=1 m=1  $ 0.24 of unit
+XRCP1 rc_1 rc_2 vss sky130_fd_pr__res_high_po W=1.41 L=4.47 mult=1 m=1  $ 0.24 of unit
 XSRCP1 rc_1 rc_2 ptrim1 vdd vss trimswb
-XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=9.25 mult=1 m=1  $ 0.48 of unit
+XRCP2 rc_2 x vss sky130_fd_pr__res_high_po W=1.41 L=9.87 mult=1 m=1  $ 0.48 of unit
 XSRCP2 rc_2 x ptrim2 vdd vss trimswb
 
 * CAPACITORS
-* The pair sits near 6.2 Mrad/s with Q = 0.56 at code 3. It is faster than the real pole, and the output
+* The pair sits near 5.8 Mrad/s with Q = 0.56 at code 3. It is faster than the real pole, and the output
 * pole of the buffer follows it.
 
 * C2, 38 units from x to vss

@@ -145,13 +145,13 @@ XC1_130 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XC1_131 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XC1_132 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 
-* R1, 96.86 k at code 3
-* The real pole sits near 640 ns, slower than the pair, because R1's noise current falls as R1 grows.
-XR1BASE v1 r1_0 vss sky130_fd_pr__res_high_po W=1.41 L=268.25 mult=1 m=1  $ 0.64 of 96.86 k
-XR1P0 r1_0 r1_1 vss sky130_fd_pr__res_high_po W=1.41 L=49.58 mult=1 m=1  $ 0.12 of unit
+* R1, 103.3 k at code 3
+* The real pole sits near 690 ns, slower than the pair, because R1's noise current falls as R1 grows.
+XR1BASE v1 r1_0 vss sky130_fd_pr__res_high_po W=1.41 L=286.13 mult=1 m=1  $ 0.64 of 103.32 k
+XR1P0 r1_0 r1_1 vss sky130_fd_pr__res_high_po W=1.41 L=52.89 mult=1 m=1  $ 0.12 of unit
 XSR1P0 r1_0 r1_1 ptrim0 vdd vss trimswb
-XR1P1 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=1.41 L=100.04 mult=1 m=1  $ 0.24 of unit
+XR1P1 r1_1 r1_2 vss sky130_fd_pr__res_high_po W=1.41 L=106.71 mult=1 m=1  $ 0.24 of unit
 XSR1P1 r1_1 r1_2 ptrim1 vdd vss trimswb
-XR1P2 r1_2 pz vss sky130_fd_pr__res_high_po W=1.41 L=200.97 mult=1 m=1  $ 0.48 of unit
+XR1P2 r1_2 pz vss sky130_fd_pr__res_high_po W=1.41 L=214.36 mult=1 m=1  $ 0.48 of unit
 XSR1P2 r1_2 pz ptrim2 vdd vss trimswb
 .ends pzloop

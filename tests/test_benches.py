@@ -414,13 +414,20 @@ def test_noise_channel_is_the_channel_with_pz_brought_out():
 
 def test_noise_deck_adds_the_missing_shot_noise_for_n_copies():
     netlist = csa_text([unit("MF", "in")] + [unit(f"MPZ[{index}]", "pz") for index in range(25)])
-    deck, copies = noise.noise_deck(netlist, (ROOT / "spice" / "channel.spice").read_text())
+    deck, copies = noise.noise_deck(netlist, (ROOT / "spice" / "channel.spice").read_text(), 0.5)
     assert copies == 25
-    assert "ncopies=25" in deck
+    assert "ncopies=25" in deck and "missing=0.5" in deck
     lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith(("rshot", "rmfshot", "rpzshot"))}
-    assert lines["rshot"].split()[1] == "in" and "2*1.380649e-23" in lines["rshot"]
-    assert lines["rmfshot"].split()[1] == "in" and "4*1.380649e-23" in lines["rmfshot"]
-    assert lines["rpzshot"].split()[1] == "pz" and "ncopies*ileak" in lines["rpzshot"]
+    assert lines["rshot"].split()[1] == "in" and lines["rmfshot"].split()[1] == "in" and lines["rpzshot"].split()[1] == "pz"
+
+    # With half of 2qI missing, Mf's resistor is 4kT/(qI) and the copies' 4kT/(q N I), at 1 nA and 27 C.
+    def ohms(line):
+        expression = line.split()[3].strip("{}")
+        return eval(expression, {"shotscale": 1, "ileak": 1e-9, "missing": 0.5, "ncopies": 25})
+    four_kt_over_qi = 4 * 1.380649e-23 * 300.15 / (1.602176634e-19 * 1e-9)
+    assert ohms(lines["rshot"]) == pytest.approx(four_kt_over_qi / 2, rel=1e-9)
+    assert ohms(lines["rmfshot"]) == pytest.approx(four_kt_over_qi, rel=1e-9)
+    assert ohms(lines["rpzshot"]) == pytest.approx(four_kt_over_qi / 25, rel=1e-9)
     assert all("tc1={1/300.15}" in line for line in lines.values())
     assert noise.block_of("rpzshot") == "xcsa" and noise.block_of("rmfshot") == "xcsa" and noise.block_of("rshot") == "detector"
 
@@ -449,8 +456,19 @@ def test_reset_device_shot_noise_against_2qi(tmp_path):
         pytest.fail("ngspice is not on the path, so the reset device's noise can't be checked")
     figures = noise.reset_device(tmp_path, noise.pdk_header(), (ROOT / "build" / "xschem" / "csa.spice").read_text())
     print(f"Mf at {figures['drain_a']:.4g} A: kit {figures['kit_ratio']:.4f} of 2qI, with the bench's resistor {figures['total_ratio']:.4f}")
-    assert figures["kit_ratio"] == pytest.approx(0.5, abs=0.05)
+    # The kit gives the regular-Vt Mf 0.38 of 2qI at tt; the bench adds what is missing.
+    assert figures["kit_ratio"] == pytest.approx(0.38, abs=0.05)
     assert figures["total_ratio"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_missing_share_outside_zero_to_one_is_refused():
+    netlist = (ROOT / "build" / "xschem" / "csa.spice").read_text()
+    channel = (ROOT / "spice" / "channel.spice").read_text()
+    for missing in (0.0, 1.0, -0.2):
+        with pytest.raises(noise.NetlistError, match="missing share"):
+            noise.noise_deck(netlist, channel, missing)
+    text, _ = noise.noise_deck(netlist, channel, 0.62)
+    assert "missing=0.62" in text
 
 
 # SHAPING COMMAND LINE

@@ -24,13 +24,14 @@ INSTANCE = f"xdut {PORTS} pz topcsa_pz"
 
 # The detector's shot noise 2qI is the thermal noise of 2kT/(qI). With tc1 = 1/300.15 from the default tnom of
 # 27 C the resistor grows with absolute temperature, so 4kT/R stays 2qI at every corner. The ideal capacitor keeps
-# its DC out. The kit gives a MOS in weak inversion only qI of white drain noise, so Mf's missing qI is added at in
-# as 4kT/(qI), and the N copies' missing N qI at pz as 4kT/(q N I), both in the same way.
+# its DC out. The kit gives a MOS in weak inversion less than 2qI of white drain noise (about qI for the lvt device,
+# 0.38 of 2qI for the regular-Vt one), so the share that is missing is measured on Mf alone at the corner and added
+# at in as 2kT/(missing q I), and for the N copies at pz as 2kT/(missing q N I), both in the same way.
 SHOT_NOISE = """* SHOT NOISE RESISTORS
 * In the gain and peaking transients the resistors are a billion times their value and their blocking capacitors
 * 1e-30 F, so that the branches load neither in nor pz there. A 1 F capacitor left in the transients moved the
 * detector gain by 0.14%. Both come in for .noise alone.
-.param noisy=0 ncopies={copies}
+.param noisy=0 ncopies={copies} missing={missing}
 .param shotscale={1/max(noisy, 1e-9)} blocking={max(noisy, 1e-30)}
 
 * DETECTOR SHOT NOISE
@@ -38,11 +39,11 @@ rshot in nshot {shotscale*2*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/
 cshot nshot vss {blocking}
 
 * MISSING SHOT NOISE OF THE RESET
-* The kit's models give a subthreshold MOS qI of white drain noise instead of 2qI. Mf carries ileak into in and
-* the ncopies PZ copies carry ncopies times ileak into pz, so each gets the missing qI from its own resistor.
-rmfshot in nmfshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ileak)} tc1={1/300.15}
+* The kit's models give a subthreshold MOS less than 2qI of white drain noise. Mf carries ileak into in and the
+* ncopies PZ copies carry ncopies times ileak into pz, so each gets the missing share of 2qI from its own resistor.
+rmfshot in nmfshot {shotscale*2*1.380649e-23*300.15/(1.602176634e-19*ileak*missing)} tc1={1/300.15}
 cmfshot nmfshot vss {blocking}
-rpzshot pz npzshot {shotscale*4*1.380649e-23*300.15/(1.602176634e-19*ncopies*ileak)} tc1={1/300.15}
+rpzshot pz npzshot {shotscale*2*1.380649e-23*300.15/(1.602176634e-19*ncopies*ileak*missing)} tc1={1/300.15}
 cpzshot npzshot vss {blocking}
 
 * NOISE INPUT
@@ -166,10 +167,14 @@ def block_of(vector):
     return BENCH_ELEMENTS.get(vector.split(".")[-1], "bench")
 
 
-def noise_deck(netlist_text, channel_text):
-    """The noise bench's own lines: shot-noise resistors for the N read from the CSA, and the channel with pz out."""
+def noise_deck(netlist_text, channel_text, missing):
+    """The noise bench's own lines: shot-noise resistors for the N read from the CSA and the missing share of 2qI,
+    and the channel with pz out."""
+    if not 0 < missing < 1:
+        raise NetlistError(f"the reset device's missing share of 2qI is {missing:.4g}, not between 0 and 1")
     copies = reset_copies(netlist_text)["ratio"]
-    return SHOT_NOISE.replace("{copies}", f"{copies:.6g}").replace("{channel}", channel_with_pz(channel_text)), copies
+    text = SHOT_NOISE.replace("{copies}", f"{copies:.6g}").replace("{missing}", f"{missing:.6g}")
+    return text.replace("{channel}", channel_with_pz(channel_text)), copies
 
 
 def total(run, sweep, breakdown=False):
@@ -208,57 +213,56 @@ def block_shares(shares):
 
 # RESET DEVICE ALONE
 
-DEVICE_DECK = """* Mf alone at 1 nA: white drain noise against 2qI, without and with the noise bench's added resistor
+DEVICE_DECK = """* Mf alone at 1 nA: white drain noise against 2qI, {case}
 {header}
-.param ileak={current}
+.param ileak={current} missing={missing}
 
 * BIASES
-* Mf's own device line, with its source near the CSA's s and its body at the supply, as in the CSA.
+* Mf's own device line, with its source near the CSA's s and its body where the CSA puts it.
 vvss vss 0 0
-vbody body 0 1.8
+vsupply supply 0 1.8
 vsource s 0 1.3
 vgate g 0 0.9 ac 1
-vdrain_a d_a 0 1.0
-vdrain_b d_b 0 1.0
-xmf_a d_a g s body {device}
-xmf_b d_b g s body {device}
-
-* ADDED SHOT NOISE
-* The noise bench's resistor for Mf, behind its own DC block.
+vdrain d 0 1.0
+xmf d g s {body} {device}
 {resistor}
 
 * DRAIN CURRENT NOISE
-* A current-controlled source adds no noise, so out_a and out_b read the drain current noise in A/rtHz.
-hsense_a out_a 0 vdrain_a 1
-hsense_b out_b 0 vdrain_b 1
+* A current-controlled source adds no noise, so out reads the drain current noise in A/rtHz.
+hsense out 0 vdrain 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 dc vgate 0.2 1.3 1m
-meas dc vbias when i(vdrain_a)={current} fall=1
+meas dc vbias when i(vdrain)={current} fall=1
 alter vgate dc = $&vbias
 op
-print i(vdrain_a) i(vdrain_b)
-noise v(out_a) vgate dec 10 1k 100meg
+print i(vdrain)
+noise v(out) vgate dec 10 1k 100meg
 setplot noise1
-wrdata device_a.txt onoise_spectrum
-noise v(out_b) vgate dec 10 1k 100meg
-setplot noise3
-wrdata device_b.txt onoise_spectrum
+wrdata device.txt onoise_spectrum
 .endc
 .end
 """
 WHITE_BAND = (1e6, 1e7)
 
 
-def device_deck(header, netlist_text, current=1e-9):
-    """A deck with Mf alone, its line taken from the CSA netlist, with the bench's added resistor on one copy."""
+def device_deck(header, netlist_text, current=1e-9, missing=None):
+    """A deck with Mf alone, its line taken from the CSA netlist, and the bench's added resistor when missing is given."""
     unit = reset_copies(netlist_text)["units"][0]
     device = " ".join(unit["line"].split()[5:])
-    resistor = "\n".join([".param shotscale=1 blocking=1"] + [line.replace(" in ", " d_b ", 1) for line in SHOT_NOISE.splitlines()
-                                                       if line.startswith(("rmfshot", "cmfshot"))])
-    return DEVICE_DECK.format(header=header, current=current, device=device, resistor=resistor)
+    body = {unit["source"]: "s", "vdd": "supply"}.get(unit["body"])
+    if body is None:
+        raise NetlistError(f"{unit['name']} has its body at {unit['body']}, neither its source nor vdd")
+    if missing is None:
+        return DEVICE_DECK.format(case="as the kit gives it", header=header, current=current, missing=0.5, device=device,
+                                  body=body, resistor="")
+    resistor = "\n".join(["", "* ADDED SHOT NOISE", "* The noise bench's resistor for Mf, behind its own DC block.",
+                          ".param shotscale=1 blocking=1"] +
+                         [line.replace(" in ", " d ", 1) for line in SHOT_NOISE.splitlines() if line.startswith(("rmfshot", "cmfshot"))])
+    return DEVICE_DECK.format(case="with the noise bench's resistor", header=header, current=current, missing=f"{missing:.6g}",
+                              device=device, body=body, resistor=resistor)
 
 
 def white_level(path):
@@ -273,24 +277,32 @@ def white_level(path):
     return float(power.mean())
 
 
-def reset_device(folder, header, netlist_text, current=1e-9):
-    """Mf's white drain noise over 2qI as the kit gives it, and with the noise bench's resistor added."""
-    folder = Path(folder)
+def device_run(folder, name, deck_text, current):
+    """Drain current and white drain noise density of one device deck."""
+    folder = Path(folder, name)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "reset_device.sp"
-    deck.write_text(device_deck(header, netlist_text, current))
+    deck.write_text(deck_text)
     # The deck's control block runs as it is sourced, so its printout is in the log.
     with spice.Session(folder, deck, "reset_device.log"):
         pass
-    currents = re.findall(r"(?m)^i\(vdrain_[ab]\)\s*=\s*(\S+)", (folder / "reset_device.log").read_text())
-    if len(currents) != 2:
-        raise spice.SpiceError("the reset device deck printed no drain currents")
+    currents = re.findall(r"(?m)^i\(vdrain\)\s*=\s*(\S+)", (folder / "reset_device.log").read_text())
+    if len(currents) != 1:
+        raise spice.SpiceError(f"the reset device deck in {folder} printed no drain current")
     drain = float(currents[0])
     if abs(drain / current - 1) > 0.01:
         raise measure.MeasureError(f"Mf carries {drain:.4g} A, not {current:.4g} A")
-    shot = 2 * ELECTRON * drain
-    return {"drain_a": drain, "kit_ratio": white_level(folder / "device_a.txt") / shot,
-            "total_ratio": white_level(folder / "device_b.txt") / shot}
+    return drain, white_level(folder / "device.txt")
+
+
+def reset_device(folder, header, netlist_text, current=1e-9):
+    """Mf's white drain noise over 2qI as the kit gives it, and with the noise bench's resistor for the missing share."""
+    drain, kit = device_run(folder, "kit", device_deck(header, netlist_text, current), current)
+    kit_ratio = kit / (2 * ELECTRON * drain)
+    if not 0 < kit_ratio < 1:
+        raise measure.MeasureError(f"the kit gives Mf {kit_ratio:.4g} of 2qI, so no shot noise is missing")
+    drain_b, with_bench = device_run(folder, "bench", device_deck(header, netlist_text, current, 1 - kit_ratio), current)
+    return {"drain_a": drain, "kit_ratio": kit_ratio, "total_ratio": with_bench / (2 * ELECTRON * drain_b)}
 
 
 def pdk_header(corner="tt"):
@@ -330,7 +342,11 @@ def main(argv=None):
             print(f"mf_kit_over_2qi = {figures['kit_ratio']:.4g}")
             print(f"mf_with_bench_over_2qi = {figures['total_ratio']:.4g}")
             return 0
-        extra, copies = noise_deck(netlist.read_text(), CHANNEL.read_text())
+        if args.folder is None:
+            raise tester.TestError("give --folder, or run under signoff")
+        header = spice.find_file(args.header, "SIGNOFF_HEADER")
+        reset = reset_device(Path(args.folder, "reset_device"), f'.include "{header}"', netlist.read_text())
+        extra, copies = noise_deck(netlist.read_text(), CHANNEL.read_text(), 1 - reset["kit_ratio"])
     except (tester.TestError, spice.SpiceError, measure.MeasureError, NetlistError) as error:
         print(f"error: noise: {error}", file=sys.stderr)
         return 1
@@ -340,6 +356,8 @@ def main(argv=None):
     if args.breakdown:
         print_breakdown(result, args.breakdown, args.folder)
     print(f"pz_copies = {copies:.6g}")
+    print(f"mf_kit_over_2qi = {reset['kit_ratio']:.4g}")
+    print(f"mf_with_bench_over_2qi = {reset['total_ratio']:.4g}")
     print(f"ptrim_code = {result['ptrim_code']}")
     print(f"gain_det_mv_fc = {result['gain_det_mv_fc']:.6g}")
     print(f"peak_time_det_us = {result['peak_time_det_us']:.6g}")

@@ -285,13 +285,13 @@ C {devices/lab_pin.sym} 2220 2530 0 1 {name=l182 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 2180 2500 0 0 {name=l183 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 2220 2470 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 2500 0 1 {name=l185 sig_type=std_logic lab=vdd}
-T {sources 36 uA into RG and M27, density of M24} 2260 2540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2760 0 0 {name=M27 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sources 46 uA into RG and M27} 2260 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2760 0 0 {name=M27 L=2 W=6 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 2730 0 1 {name=l186 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 80 2760 0 0 {name=l187 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 2790 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 120 2760 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {5 uA sink} 160 2800 0 0 0.2 0.2 {}
+T {15 uA sink, takes the RG current at the 100 fC peak} 160 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2760 0 0 {name=CC1 W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 2730 0 0 {name=l190 sig_type=std_logic lab=z1}
 C {devices/lab_pin.sym} 520 2790 0 0 {name=l191 sig_type=std_logic lab=y}
