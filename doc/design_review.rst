@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed before design work by reading it against the requirements, with hand and numpy
 arithmetic and no circuit simulation. Each finding below names its failing case, the fix that the plan now carries,
-and the test or run that covers it. A second reading added S1 and S2. Where a run is still to come, the table says so.
+and the test or run that covers it. A second reading added S1 and S2. A review of the first cut, with short runs of
+its own on the landed netlists, added R10 to R22. Where a run is still to come, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -43,13 +44,14 @@ and the test or run that covers it. A second reading added S1 and S2. Where a ru
        (3% per mV), and about one seed in three failed the undershoot row.
      - high
      - Mf and every copy share source s and gate vgf and run saturated, so a copy's current does not depend on vg1.
-     - Rows undershoot and undershoot_mismatch. A run that moves vg1 by +/-50 mV is still to be made.
+     - Rows undershoot and undershoot_mismatch, and the vg1 shift run of ``make crossings`` (doc/crossings.md), which
+       moves vg1 by -50, 0 and +50 mV at tt and ff_hot.
    * - R6
      - With Mf diode-connected the CSA output rested at 0.30 V at ss_cold and fell to 0.05 V at 100 fC, out of the
        folded cascode's range.
      - high
      - The output rests low and rises with the signal. The follower keeps s above the input.
-     - Row inl at ss_cold. The sf and fs crossing runs are still to be made.
+     - Row inl at every corner, and the sf and fs crossing runs of ``make crossings`` (doc/crossings.md).
    * - R7
      - With positive charge the input coupled high at power-up and the 1 nA leakage took milliseconds to bring it
        back. A start-up bench at 0 pF would have passed.
@@ -65,7 +67,7 @@ and the test or run that covers it. A second reading added S1 and S2. Where a ru
    * - R9
      - With the disabled plate at vss and vtp resting high, each tp_en edge injected 50 to 100 fC.
      - medium
-     - The disabled plate is held at vdd and vtp rests at vdd. The tester returns vtp slower than 10 mV/us.
+     - The disabled plate is held at vdd and vtp rests at vdd. The tester returns vtp at 1 mV/us (R20).
      - The pulse bench prints tp_en_kick_mv, the output excursion when tp_en rises with vtp at rest.
    * - S1
      - ENC and the CSA phase margin are bound to the extracted CSA, but a configuration of kind models judges
@@ -84,3 +86,86 @@ and the test or run that covers it. A second reading added S1 and S2. Where a ru
        is chosen. The model's peak_error_pct is to be the magnitude of its error in the same way.
      - ``tests/test_measure.py::test_baseline_offset_is_a_magnitude_on_either_side`` checks levels on both sides.
        The model is not built yet.
+   * - R10
+     - Undershoot after 100 fC was 1.41% at ff_hot. 10 pF of Cpz on vo left the CSA little loop gain at 0.1 to
+       1 MHz, the input sat about 0.5 mV high while the copies carried the reset current, and the charge parked there
+       came back late. The same loading lifted the 100 fC gain by 7 to 8%.
+     - high
+     - Cpz hangs on s, the node of an 80 uA source follower on vo, with its gain of 0.957 taken into N (419 units for
+       40 Cf). A 1.5 pF capacitor on vo compensates the CSA in place of Cpz.
+     - Rows undershoot and undershoot_mismatch, and the block bench csa_reset, which prints the input's excursion
+       during the reset and the undershoot at cdet 0, 5 and 10 pF.
+   * - R11
+     - The copy ratio of 40 lvt copies against one Mf of 16 um2 had a sigma of 5.35%, and the two failing seeds of
+       undershoot_mismatch were its two most negative ratios.
+     - high
+     - Mf and its copies are regular-Vt units of W 6 um, L 20 um (5.86 mV um against 10.89), each its own instance.
+     - Row undershoot_mismatch, and ``make copy-ratio``, which runs 100 seeds and records mean, sigma and worst in
+       doc/copy_ratio.md.
+   * - R12
+     - vo's rest level followed the input from 0.54 to 0.97 V, and the PMOS cascode left saturation at the 100 fC
+       peak at ff_hot.
+     - high
+     - vgf is a replica of the input device less a resistor drop, so s rests near vdd - 0.45 V, and Cf of 10 units
+       halves vo's swing. Every margin is positive at the four corners and the crossings. vo still rests between
+       0.53 and 1.17 V, because s sits one follower Vsg above it. Three attempts are recorded in
+       doc/attempts/vo_rest_level.md, and the point stays open.
+     - The block bench csa_headroom, which prints every CSA device's saturation margin at rest and at the 100 fC
+       peak, and the row inl.
+   * - R13
+     - The kit gives a subthreshold MOS less than its 2qI of white drain noise, so Mf and its copies read low.
+     - high
+     - The noise command runs Mf alone at the corner first and adds the missing share at in (Mf) and at pz (the N
+       copies) as resistors behind DC blocks. For the regular-Vt Mf the kit gives 0.38 of 2qI at tt.
+     - Row enc, ``make reset-device``, and ``tests/test_benches.py::test_reset_device_shot_noise_against_2qi``.
+   * - R14
+     - The buffer gave 119 e-, 64% of it above 1 MHz, because its gain came after the shaper's last pole.
+     - high
+     - The buffer's gain is 2.5 and an RC after it, scaled by the peaking code, is the shaper's last pole.
+     - Row enc, and ``make noise-breakdown``, which prints each block's share above 1 MHz.
+   * - R15
+     - The CSA's folding sink was as noisy as its input device, and its bias filters' corners sat at 2.9 to 32 kHz.
+     - high
+     - The sink is degenerated by 430 ohm and the bias filters use high-resistance triode chains. The sink and
+       bias-line shares are still above their lines. Three attempts are recorded in doc/attempts/csa_noise_lines.md.
+     - Rows enc and startup, and ``make noise-breakdown``.
+   * - R16
+     - The biquad gave 121 e-, because Rc's noise reaches v1 with the MFB noise gain.
+     - medium
+     - C2 is 31.7 pF and C3 10 pF with the resistors lowered, and OTA2's pair is larger.
+     - Row enc and ``make noise-breakdown``.
+   * - R17
+     - The phase margin measurement passed a loop of the wrong sign, and margins above 90 degrees hid plateaus of
+       loop gain near 1.
+     - high
+     - A loop whose T is not positive and above 1 at its lowest frequency is refused. Each margin is printed with its
+       gain margin and the least abs(1 + T), and the project's own rows csa_gm and shaper_gm hold the gain margins
+       at 10 dB. The loop_steps bench shows small closed-loop steps at vo and v1.
+     - Rows csa_pm, shaper_pm, csa_gm and shaper_gm, and ``tests/test_benches.py``, which refuses -T.
+   * - R18
+     - Linearity ran at the mid codes only, where ss_cold read 0.48% against 0.72% at its trimmed codes.
+     - medium
+     - linearity and undershoot are command benches that run the tester's own search first.
+     - Rows inl, undershoot and undershoot_mismatch.
+   * - R19
+     - The measurement tests passed a wrong worst case, a halved power and a short linearity run.
+     - medium
+     - Each bench function has a known-answer test from files, with worst cases in both orders and a garbled or short
+       folder that must fail.
+     - ``tests/test_benches.py``.
+   * - R20
+     - A test-pulse return at 10 mV/us takes the whole leakage and moves the baseline 12 to 15 mV.
+     - medium
+     - The tester returns vtp at 1 mV/us once per run and prints the baseline's largest shift during the return.
+     - The tester's figure return_shift_mv at every corner.
+   * - R21
+     - Ctest and C1 were units of 4.85 um and 20.26 um, so Ctest/C1 moved 2.9% across the cap corners.
+     - low
+     - C1 is 133 units of the Ctest unit.
+     - The untrimmed gain spread that the tester prints.
+   * - R22
+     - The ENC integral's lower limit was not stated.
+     - low
+     - The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the
+       figure from 0.1 Hz beside it (enc_0p1hz_e).
+     - Row enc.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while building the first cut of the channel, with its cause and the fix now in the design. Every figure is from the schematic netlists, at tt unless a corner is named. In the block sections the figures come from the block benches (csa_dc, csa_pulse, csa_block_loop, ota_open, shaper_pulse, shaper_noise, buffer_loop, buffer_pulse, buffer_noise, bias_dc) and from scratch decks run while a block was sized. The scratch decks are not kept, so those figures can't be repeated from the project as it stands. In the channel section each figure names the bench that `signoff sim signoff/topcsa.toml BENCH --corner CORNER` ran.
+Each note is a failure met while building the channel, with its cause and the fix now in the design. The first sections cover the first cut, and the last one the second cut, which repaired the findings R10 to R22 of the design review. Every figure is from the schematic netlists, at tt unless a corner is named. In the block sections the figures come from the block benches (csa_dc, csa_pulse, csa_block_loop, ota_open, shaper_pulse, shaper_noise, buffer_loop, buffer_pulse, buffer_noise, bias_dc) and from scratch decks run while a block was sized. The scratch decks are not kept, so those figures can't be repeated from the project as it stands. In the channel section each figure names the bench that `signoff sim signoff/topcsa.toml BENCH --corner CORNER` ran.
 
 ## CSA
 
@@ -46,3 +46,42 @@ Each note is a failure met while building the first cut of the channel, with its
 - The buffer's loops were first read closed (the inverting input over the input difference). At ff_hot this gave 36.7 degrees from a crossing near 100 MHz, where capacitive feed-forward through the input pair spoils that reading, and a 0.1 ns transient showed no ringing. The buffer's amplifier gates are now ports beside their feedback nodes, and shaper_loops opens each loop there (89.0 degrees at ff_hot). The 0.1 ns transient was a scratch copy of the pulse bench's deck.
 - The noise breakdown counted each element twice, because ngspice lists its parts (drain noise, 1/f, resistances) beside its total. The parts are now left out, and the shares add up to the total.
 - .noise aborted, because the detector's pulse source has no AC value. The noise deck has its own input source.
+
+## Second cut
+
+These figures come from the benches named, run as `signoff sim signoff/topcsa.toml BENCH --corner CORNER` on the schematic netlists of the second cut unless a note says otherwise. Figures marked as scratch come from decks that were run while a block was changed and are not kept.
+
+### CSA
+
+- The first cut's 100 fC gain sat 7 to 8% high and its undershoot came late, because Cpz hung on vo. The current into pz is N times the current through Cf and Mf, so every movement of the input adds N C_in v_in of charge at pz. With 10 pF of Cpz on vo the one-stage CSA needs an input offset of about Cpz |dvo/dt| / gm1 to carry the Cpz current while vo resets, and at 100 fC the reset is fast enough to make that offset large. The input sat 509 uV high for about 2 us at 5 pF (csa_reset, first cut), and the charge parked on the input came back as undershoot. Parking 0.5 mV on 7.8 pF explains about 4 of the 7 to 8%, and the rest was not traced. Cpz now hangs on s, the node of a source follower on vo, and the input moves 76 uV (csa_reset).
+- Without Cpz on vo the CSA loop had 38.7 degrees at 0 pF, since Cpz had been its compensation. A 1.5 pF MIM on vo restores 59.8 degrees or more (csa_loop, every corner).
+- The follower's gain is 0.957, not the 0.98 first assumed, so 408 Cpz units left the pole-zero cancellation 2% short. Cpz is 419 units, 40 Cf / 0.957.
+- Mf of W 1 um, L 16 um lvt gave the copy ratio a sigma of 5.35% (review R11). Mf and its 40 copies are regular-Vt units of W 6 um, L 20 um, in one well tied to s, and 100 seeds give a sigma of 0.91% (`make copy-ratio`, doc/copy_ratio.md).
+- With the degenerated sink, the channel's operating point failed by gmin and source stepping when the sink reference ran 6 uA through 32.6 kohm. The reference is now 24 uA.
+- NMOS triode filter units with their gates at vdd measured 1.2 Mohm at ff_hot and 2.6 Gohm at ss_cold (scratch), so the filter corners spread over three decades. The vbn1 and vbn2 filters use lvt PMOS units with their gates at vss.
+- Doubling the W 1 um units of the vbp1 filter did not lower its noise, because their own gate capacitance made the chain a distributed line. Narrower units of higher resistance did.
+- nfet_01v8 at W 0.42 um, L 20 um has no operating point at ss_cold. The units are L 19 um.
+- The first headroom bench negated every PMOS margin, because the model reports a PMOS's vds as Vsd already.
+- vo's rest level still moves from 0.53 V (ss_cold) to 1.17 V (ff_hot). It no longer follows the input, but it follows the follower's Vsg and the supply, and three attempts found no fixed level for which s stays 150 mV above the input and under vdd less MPF's saturation at the 100 fC peak (doc/attempts/vo_rest_level.md). Every device keeps a positive margin at the four corners and the crossings (csa_headroom).
+
+### Shaper, buffer and bias
+
+- The buffer's 119 e- came from its gain after the shaper's last pole. The buffer's gain is now 2.5 and an RC (RO 10.3 kohm at code 3, 24 pF and the 2 pF load) after it is the shaper's last pole.
+- With the output pole fixed, the peaking code moved the gain by +18% at ff_hot, and the gain search ended at code 0 with 10.86 mV/fC (tester, scratch netlist). RO is scaled by the peaking code like R1, Ra, Rb and Rc.
+- The first lower-impedance biquad (C2 46.7 pF, C3 13.3 pF) gave Rc 3.4 kohm, too low for its trim segments and switches. C2 is 31.7 pF and C3 10 pF.
+- A 330 ohm gain segment at W 1.41 um needed L 0.55 um. The gain segments are W 2.85 um.
+- The 180 ohm trimswb switch was comparable to Rc's 0.6 kohm LSB. The switch is three times wider, about 60 ohm.
+- The peaking range of 0.67 to 1.11 of the unit could not cover the passive corners once a fixed pole was added. The segments are 0.64 plus 0.12, 0.24 and 0.48 of the unit.
+- OTA1's loop crossed at 70.8 MHz at ss_cold with 9.9 dB of gain margin, from a gain floor of gm1 Rz near 0 dB. Rz is 2.5 kohm, for 17.8 MHz, 95 degrees and 18 dB.
+- The buffer slewed at 1.4 V/us against the 2 V/us that 100 fC needs, and INL reached 3.16% at ss_cold. The folded branch carries 10 uA into 2.35 pF Miller capacitors.
+- The reference amplifier had 7.7 dB of gain margin at ss_cold (shaper_loops, gm_min_db). Its loop crossed at 21 MHz, near its second pole, because C2 makes its feedback factor 1 at high frequency. Its Miller capacitor is 7.2 pF and its zero resistor 6.5 kohm, which gives 12.4 dB or more at every corner.
+- INL was 1.17% at ff_hot (linearity at the trimmed codes p6/g1), where the detector gain is 11.3 mV/fC and the buffer swings to 1.74 V. At the 100 fC peak the gain network returns about 19 uA into the reference amplifier's output, whose 5 uA sink could not take it, so its output rose with the signal. The sink is 15 uA, and INL is 0.50% at ff_hot.
+- bias_dc compared outputs of different nominal currents and read a 51% spread. Each output is now compared with its own nominal.
+
+### Benches and measurements
+
+- The kit gives the regular-Vt Mf 0.38 of 2qI of white drain noise at tt, not the qI that the lvt device gets, so a fixed qI resistor left the reset 12% short. The noise command now runs Mf alone at the corner first (`make reset-device` at tt) and adds the share that is missing.
+- Loop sweeps from 1 kHz found the CSA loop at -90 degrees, like an integrator, which the new refusal of a loop that is not positive and real at its lowest frequency rejects. The sweeps start at 10 mHz, where every loop is within 1.2 degrees of real.
+- A 1 F blocking capacitor left in the transients moved the detector gain by 0.14%. The shot-noise branches come in for .noise alone.
+- The noise breakdown counted the pad diode's parts a second time. Its part names are left out.
+- The loop-step measurement first read the step after part of its droop. It now carries the fitted level back to the step's start.
