@@ -35,3 +35,16 @@ def test_garbled_figure_fails():
 def test_empty_output_fails():
     with pytest.raises(run.CrossingError):
         run.parse("", "pulse", "sf_27")
+
+
+def test_typical_rows_are_read_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "enc"\nfigure = "noise.enc_e"\nmax = 250\n\n'
+                      '[[spec]]\nname = "power"\nfigure = "power.power_mw"\nmax = 2.0\ncorners = ["tt"]\n')
+    assert run.typical_rows(limits) == ["power"]
+    assert "function_tt" in run.typical_rows() and "enc" not in run.typical_rows()
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        run.typical_rows(tmp_path / "none.toml")
