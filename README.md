@@ -2,7 +2,7 @@
 
 topcsa is a trimmed charge-sensitive amplifier and shaper channel in SKY130, built as a hard macro for multichannel readout chips of pixelated X-ray and gamma detectors. It reads negative charge (electrons collected at the pixel anode) from a 5 pF detector with 1 nA of leakage, and gives a unipolar semi-Gaussian pulse on a 300 mV baseline at 10 mV/fC, with 1.00 us peaking time, into a 2 pF sampling load. Its main figure is an ENC of 250 e- rms or less at 5 pF and 1 us. A 3-bit code trims the gain and another the peaking time, and a test capacitor injects charge on command.
 
-The design is first-cut transistors at every block. The CSA is not drawn yet, so every figure below comes from the schematic netlists.
+The design is the second cut, with transistors at every block. The CSA is not drawn yet, so every figure below comes from the schematic netlists.
 
 ## Block diagram
 
@@ -12,63 +12,67 @@ The design is first-cut transistors at every block. The CSA is not drawn yet, so
  in (detector) ─────────────────────┼──────||──────┐
                                     └──[ CSA ]─────┴── vo ──[PMOS follower]── s
                                     Mf: source s, gate vgf, drain in
-            PZ copies: Cpz = 40 Cf from vo, 40 Mf copies (source s, gate vgf), drains at pz
- pz ──[ PZ stage: OTA1, R1 || C1 ]── v1 ──[ biquad: OTA2, MFB ]── v2 ──[ buffer, x3.33 ]── out
+            PZ copies: Cpz = 40 Cf / 0.957 from s, 40 Mf copies (source s, gate vgf), drains at pz
+ pz ──[ PZ stage: OTA1, R1 || C1 ]── v1 ──[ biquad: OTA2, MFB ]── v2 ──[ buffer, x2.5 ]──[ RO, CO ]── out
  ibias (10 uA in) ──[ bias: cascoded mirrors, vg1 = vdd/2, vbl ]── every block
 ```
 
-The CSA's continuous reset is a subthreshold PMOS (Mf) whose 40 copies feed the PZ stage with exactly 40 times the CSA's feedback current, so the reset pole and its nonlinearity cancel (De Geronimo and O'Connor, "A CMOS fully compensated continuous reset system", IEEE TNS 47, 2000). The PZ stage's real pole and the biquad's complex pair form a third-order complex-conjugate unipolar shaper.
+The CSA's continuous reset is a subthreshold PMOS (Mf) whose 40 copies feed the PZ stage with exactly 40 times the CSA's feedback current, so the reset pole and its nonlinearity cancel (De Geronimo and O'Connor, "A CMOS fully compensated continuous reset system", IEEE TNS 47, 2000). Cpz hangs on the follower's node s rather than on vo, so that the CSA's virtual ground holds while the copies carry the reset current, and its 419 units take the follower's gain of 0.957 into N. The PZ stage's real pole, the biquad's complex pair and the RC after the buffer's gain form the semi-Gaussian shaper, and the peaking code scales R1, Ra, Rb, Rc and RO together.
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V (1.71 to 1.89 V), -40 to 85 C |
 | in | analog input | detector (5 pF, 1 nA out of the pin, charge -1 to -100 fC) |
-| out | analog output | pulse on a 300 mV baseline, 10 mV/fC, 2 pF load |
+| out | analog output | pulse on a 300 mV baseline, 10 mV/fC, 2 pF load, through RO (10.3 kohm at code 3) |
 | ibias | analog input | 10 uA into the pin, at about one NMOS Vgs |
 | vtp | analog input | test-pulse step, resting at vdd (a 0.5 V fall injects 50 fC) |
 | tp_en | digital input | high connects Ctest to vtp, low holds its plate at vdd |
 | gtrim[2:0] | digital input | gain trim, gain rises with the code |
-| ptrim[2:0] | digital input | peaking-time trim, 0.74 + 0.08 x code of the shaper's time constants |
+| ptrim[2:0] | digital input | peaking-time trim, 0.64 + 0.12 x code of the shaper's time constants |
 
-| Block | Source | Current at tt |
-|---|---|---|
-| csa | xschem/csa.sch | 433 uA |
-| ota (OTA1, OTA2) | xschem/ota.sch | 2 x 110 uA |
-| trim switches | xschem/trimsw.sch, xschem/trimswb.sch | none |
-| buffer | xschem/buffer.sch | 94 uA |
-| bias | xschem/bias.sch | 86 uA with ibias |
-| PZ stage, biquad, channel | spice/pzstage.spice, spice/biquad.spice, spice/channel.spice | |
+| Block | Source |
+|---|---|
+| csa | xschem/csa.sch |
+| ota (OTA1, OTA2) | xschem/ota.sch |
+| trim switches | xschem/trimsw.sch, xschem/trimswb.sch |
+| buffer | xschem/buffer.sch |
+| bias | xschem/bias.sch |
+| PZ stage, biquad, output pole, channel | spice/pzstage.spice, spice/biquad.spice, spice/outpole.spice, spice/channel.spice |
 
-The currents are schematic figures at tt. The CSA's comes from the csa_dc bench, the bias's from bias_dc, and the buffer's is buffer_loop's supply current less bias_dc's. The OTA's was measured in its design runs and no committed bench prints it. The whole channel draws 813 uA (power bench).
+At tt the channel draws 902 uA (power bench), of which the CSA takes 515 uA (csa_dc bench, 80 uA of it in the Cpz follower), the bias block 71 uA (bias_dc), and the OTAs and the buffer the remaining 316 uA. These are schematic figures. The OTAs and the buffer draw more than the plan's 2 x 60 and 100 uA, because their noise lines and the buffer's slew at full scale needed it, and the channel stays under the power row.
 
 ## Results
 
-Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from `signoff sim signoff/topcsa.toml BENCH --corner CORNER` on the schematic netlists, and `signoff run signoff/topcsa.toml` repeats the same runs in CI.
+Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from `signoff run signoff/topcsa.toml` on the schematic netlists, in CI's run of the second cut, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
 
 | Row | Limit | Value | At | Netlist | Status |
 |---|---|---|---|---|---|
-| enc | at most 250 e- | 288.8 e- (tt 244.0) | ss_hot | schematic | pending |
-| gain | 9.7 to 10.3 mV/fC | 10.17 mV/fC | ss_cold | schematic | met |
-| gain_mismatch | 9.7 to 10.3 mV/fC | 9.87 to 10.07 mV/fC | tt, 10 seeds | schematic | met |
-| peaking | 0.90 to 1.10 us | 1.083 us | ss_hot | schematic | met |
-| peaking_mismatch | 0.90 to 1.10 us | 0.976 to 1.000 us | tt, 10 seeds | schematic | met |
-| inl | at most 1% | 0.74% | ff_hot | schematic | met |
-| undershoot | at most 1% | 1.41% | ff_hot | schematic | pending |
-| undershoot_mismatch | at most 1% | 0 to 1.18% | tt, 10 seeds | schematic | pending |
-| csa_pm | at least 55 deg | 94.0 deg | ff_hot, 10 pF | schematic | met |
-| power | at most 2.0 mW | 1.47 mW | tt | schematic | met |
-| function_tt | 450 to 550 mV | 489.3 mV | tt | schematic | met |
-| function | 350 to 650 mV | 459.4 mV | ff_hot | schematic | met |
-| function_baseline | 240 to 360 mV | 283.4 mV | ss_cold | schematic | met |
-| shaper_pm | at least 45 deg | 57.9 deg (OTA2) | ff_hot | schematic | met |
-| startup | at most 1000 us | 307 us | ss_hot, 10 pF | schematic | met |
+| enc | at most 250 e- | 200.0 e- (tt 179.0) | ss_hot | schematic | met |
+| gain | 9.7 to 10.3 mV/fC | 9.73 mV/fC | ss_hot | schematic | met |
+| gain_mismatch | 9.7 to 10.3 mV/fC | 9.91 to 10.08 mV/fC | tt, 10 seeds | schematic | met |
+| peaking | 0.90 to 1.10 us | 1.058 us | ss_hot | schematic | met |
+| peaking_mismatch | 0.90 to 1.10 us | 0.987 to 1.002 us | tt, 10 seeds | schematic | met |
+| inl | at most 1% | 0.50% | ff_hot | schematic | met |
+| undershoot | at most 1% | 0.18% | ss_cold | schematic | met |
+| undershoot_mismatch | at most 1% | 0.01 to 0.14% | tt, 10 seeds | schematic | met |
+| csa_pm | at least 55 deg | 60.1 deg | ss_cold, 0 pF | schematic | met |
+| power | at most 2.0 mW | 1.63 mW | tt | schematic | met |
+| function_tt | 450 to 550 mV | 501.7 mV | tt | schematic | met |
+| function | 350 to 650 mV | 487.4 mV | ff_hot | schematic | met |
+| function_baseline | 240 to 360 mV | 327.1 mV | ff_hot | schematic | met |
+| shaper_pm | at least 45 deg | 54.4 deg | tt | schematic | met |
+| startup | at most 1000 us | 191 us | ss_cold, 10 pF | schematic | met |
 | model | at most 2% | no bench yet | | | pending |
-| enc_stretch (stretch) | at most 180 e- | 244.0 e- | tt | schematic | missed |
-| baseline_mismatch (stretch) | at most 20 mV | 39.7 mV | tt, 10 seeds | schematic | missed |
+| csa_gm (own row) | at least 10 dB | 21.9 dB | tt, 0 pF | schematic | met |
+| shaper_gm (own row) | at least 10 dB | 10.9 dB | ss_cold | schematic | met |
+| enc_stretch (stretch) | at most 180 e- | 179.0 e- | tt | schematic | met |
+| baseline_mismatch (stretch) | at most 20 mV | 11.6 mV | tt, 10 seeds | schematic | met |
 
-The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. Before trim, the gain at the mid codes spans 9.19 (ff_hot) to 10.21 mV/fC (ss_cold), and the peaking time 0.85 to 1.29 us. At ss_cold, ss_hot and ff_hot the peaking search ends at a rail code (0 or 7), so the trim range has little margin at the passive corners. At tt, `make trim-sweep` gives 0.84 to 1.21 us over the peaking codes and gain steps of 2.5 to 3.0% (9.07 to 10.91 mV/fC) over the gain codes. The peaking code still moves the gain by -7% to +6%, because neither the gain segments nor the delays outside the shaper scale with it, and the gain search that follows takes that up. Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1.
+The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the figure from 0.1 Hz beside it (179.9 e- at tt against 179.0). It adds the shot noise that the kit's models leave out of the subthreshold reset device and its copies, measured on Mf alone at each corner. At tt the CSA gives 132 e- of the total, the detector's leakage 76 e-, the PZ stage 61 e-, the biquad 57 e-, the buffer 39 e- with 8 e- from its output pole, and the bias block 18 e- (`make noise-breakdown`).
 
-The open items, with their figures and reasons, are in signoff/pending, which CI prints.
+The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. Before trim, the gain at the mid codes spans 9.75 (ff_hot) to 10.12 mV/fC (ss_cold), and the peaking time 0.82 (ff_hot) to 1.30 us (ss_hot). The searches end at peaking codes 1 (ss_cold, ss_hot) and 6 (ff_hot), inside the range. At the 100 fC full scale the detector gain follows C1's absolute value, so the peak (linearity bench, trimmed codes) is 840 mV at ss_hot and 1145 mV at ff_hot. Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us, and the baseline moves 1.5 mV or less during the return.
+
+The crossings that the ranges allow (sf and fs at 27 C, ff at 1.71 V and 85 C, ss at 1.89 V and -40 C, and the passives against the transistors) are run outside CI by `make crossings`, with a run that moves vg1 by +/-50 mV, and recorded in doc/crossings.md. The PZ copy ratio over 100 seeds is recorded in doc/copy_ratio.md (`make copy-ratio`). The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 
 ## Building and running
 
@@ -86,7 +90,7 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` calls this after ins
 make test
 ```
 
-Other targets are `make noise-breakdown` (each element's share of the output noise at tt), `make trim-sweep` (gain and peaking time at all 64 codes at tt) and `make sizing` (the inversion-coefficient choice of the CSA's input device). `CORNER=ss_hot make noise-breakdown` runs another corner.
+Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make copy-ratio` (100 seeds of the PZ copy ratio) and `make crossings` (the crossing corners and the vg1 shift). The design runs take `CORNER=ss_hot` for another corner.
 
 ## Layout of the project
 
@@ -96,6 +100,7 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 | spice/ | stage and channel netlists above the leaves |
 | benches/ | ngspice testbenches and the channel fixture (detector, pad, pins, load) |
 | topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements |
-| signoff/ | configuration, the locked limits, pending list |
+| signoff/ | configurations, the locked limits, pending list |
+| crossings/ | the crossing corners and the vg1 shift run, outside CI |
 | tests/ | pytest, with tests/cases for the inputs that the tests write |
-| doc/ | design review table, design notes |
+| doc/ | design review table, design notes, attempts, crossing and copy-ratio records |
