@@ -344,10 +344,16 @@ def main(argv=None):
     except MeasureError as error:
         print(f"error: {args.bench}: {error}", file=sys.stderr)
         return 1
+    return print_figures(args.bench, figures)
+
+
+def print_figures(bench, figures):
+    """Print a bench's figures as 'name = value', and return 1 without printing any if one is not finite."""
     for name, value in figures.items():
         if not math.isfinite(value):
-            print(f"error: {args.bench}: {name} is not finite", file=sys.stderr)
+            print(f"error: {bench}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

@@ -1,7 +1,6 @@
 """Linearity and undershoot at the codes that the production tester's search finds at 27 C and 1.8 V."""
 
 import argparse
-import math
 import sys
 
 from . import measure, tester
@@ -40,12 +39,7 @@ def main(argv=None):
     figures = tester.run_on_channel(args, args.bench, BENCHES[args.bench])
     if figures is None:
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures(args.bench, figures)
 
 
 if __name__ == "__main__":
