@@ -11,11 +11,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 CORNERS = ("sf_27", "fs_27", "ff_lowv_hot", "ss_highv_cold", "ss_lowrc_cold", "ff_highrc_hot")
-BENCHES = ("pulse", "undershoot", "linearity", "noise")
+BENCHES = ("pulse", "undershoot", "linearity", "noise", "csa_headroom")
 SHIFT_CORNERS = ("tt", "ff_hot")
 
 # Figures put in the table, by bench
-SHOWN = {"pulse": ("peak_mv", "baseline_mv"), "undershoot": ("undershoot_pct",), "linearity": ("inl_pct",), "noise": ("enc_e",)}
+SHOWN = {"pulse": ("peak_mv", "baseline_mv"), "undershoot": ("undershoot_pct",), "linearity": ("inl_pct",), "noise": ("enc_e",),
+         "csa_headroom": ("sat_margin_min_mv",)}
+# signoff's summary line ends in "and N more" past a number of figures, so these are read from the run's log.
+LOGGED = {"csa_headroom": ("sat_margin_min_mv",)}
+MORE = re.compile(r" and \d+ more$")
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<values>.*)$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<verdict>met|missed)\b.*$")
 LIMITS = ROOT / "signoff" / "topcsa.limits.toml"
@@ -39,19 +43,38 @@ def parse(text, bench, corner):
         match = FIGURES.match(line)
         if match and match["bench"] == bench and match["corner"] == corner:
             values = {}
-            for pair in match["values"].split(", "):
+            for pair in MORE.sub("", match["values"]).split(", "):
                 name, equals, number = pair.partition("=")
+                # A vector is summarised as its least and greatest value, which the table does not use.
+                parts = number.split("..") if ".." in number else [number]
                 try:
-                    values[name] = float(number)
+                    numbers = [float(part) for part in parts]
                 except ValueError:
                     raise CrossingError(f"{bench} {corner}: '{pair}' is not a figure") from None
-                if not equals:
+                if not equals or len(numbers) > 2:
                     raise CrossingError(f"{bench} {corner}: '{pair}' is not a figure")
+                if len(numbers) == 1:
+                    values[name] = numbers[0]
         elif ROW.match(line):
             rows.append(line)
     if values is None:
         raise CrossingError(f"{bench} {corner}: signoff printed no figures")
     return values, rows
+
+
+def logged(bench, corner):
+    """The figures of LOGGED that the run's own log printed as 'name = value'."""
+    values = {}
+    for name in LOGGED.get(bench, ()):
+        log = ROOT / "build" / "signoff" / f"{Path(CONFIG).stem}.sim.{bench}" / "spec" / bench / corner / "run.log"
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log.read_text()) if log.is_file() else []
+        if len(found) != 1:
+            raise CrossingError(f"{bench} {corner}: {log} has {len(found)} lines of {name}, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise CrossingError(f"{bench} {corner}: {name} = {found[0]} is not a figure") from None
+    return values
 
 
 def command(bench, corner):
@@ -69,6 +92,7 @@ def run_bench(bench, corners):
             if done.returncode:
                 raise CrossingError(f"{bench} {corner}: signoff exited {done.returncode}")
             values, rows = parse(text, bench, corner)
+            values |= logged(bench, corner)
             results.append((bench, corner, argv, values, rows, None))
         except CrossingError as error:
             tail = "\n".join(text.strip().splitlines()[-5:])

@@ -48,3 +48,15 @@ def test_typical_rows_are_read_from_the_limits(tmp_path):
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         run.typical_rows(tmp_path / "none.toml")
+
+
+def test_a_cut_summary_keeps_the_figures_before_the_cut():
+    values, _ = run.parse("csa_headroom sf_27: vo_rest=0.84, sat_mpc_peak_mv=66.657 and 14 more\n", "csa_headroom", "sf_27")
+    assert values == {"vo_rest": 0.84, "sat_mpc_peak_mv": 66.657}
+
+
+def test_a_range_is_read_but_left_out_and_a_broken_range_fails():
+    values, _ = run.parse("csa_headroom sf_27: vds=0.19482..1.493, vo_rest=0.66\n", "csa_headroom", "sf_27")
+    assert values == {"vo_rest": 0.66}
+    with pytest.raises(run.CrossingError, match="not a figure"):
+        run.parse("csa_headroom sf_27: vds=0.19..x\n", "csa_headroom", "sf_27")
