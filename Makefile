@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+.PHONY: all netlist layout test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
 
 all: netlist
 
@@ -19,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/csa.gds
+
+build/layout/csa.gds: layout/csa.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # TESTS AND SIGN-OFF
 # signoff's verdict is the last line that this target prints.

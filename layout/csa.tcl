@@ -1,0 +1,191 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/csa.tcl
+
+file delete -force build/layout
+file mkdir build/layout
+drc off
+snap internal
+load csa -silent
+cellname filepath csa build/layout
+tech unlock *
+
+# DRAWING PRIMITIVES
+proc grid {v} { return [expr {round($v * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Via from m$level to the metal above, centred on x y, with pads on both metals.
+set cut {0 {mcon 0.17 li m1} 1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.32 m3 m4} 4 {via4 1.18 m4 m5}}
+proc via {level x y} {
+    lassign [dict get $::cut $level] type size lower upper
+    set h [expr {$size / 2}]
+    set p [expr {$h + 0.07}]
+    rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# Each distinct device is drawn once by its generator into a cell of its own,
+# because the generators always draw at the origin of the edit cell.
+proc place {device x y params} {
+    set key [list $device $params]
+    if {![info exists ::drawn($key)]} {
+        set name csa_[string map {sky130_fd_pr__ ""} $device]_[array size ::drawn]
+        set ::drawn($key) $name
+        load $name -silent
+        cellname filepath $name build/layout
+        box values 0 0 0 0
+        sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
+        save
+        load csa -silent
+    }
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $::drawn($key) child 0 0
+}
+
+# CHANNEL
+# Horizontal m2 tracks, one a net, with row N below and row P above. A net
+# used on both sides has a track in each half, joined at the left end.
+set tracks(N) {vss ib vbp1 vbp2 vgf snr sn vbn1r vbn2r fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
+set tracks(P) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vgr vgf fold vo casp s pz in plate ing tp_en tp_enb vtp vss}
+set pitch 1.0
+set width 0.5
+set index 0
+foreach side {N P} {
+    foreach net $tracks($side) {
+        set track($side,$net) [expr {1.0 + $index * $pitch}]
+        incr index
+    }
+}
+set channel_top [expr {1.0 + $index * $pitch}]
+set gap 3.0
+
+proc track {side net} { return $::track($side,$net) }
+
+# m3 from a terminal at x y to the net's track; the terminal is on layer from.
+proc drop {side net x y {from m2}} {
+    set yt [track $side $net]
+    if {$from eq "m2"} {
+        set yv [expr {$side eq "N" ? $y + 0.3 : $y - 0.3}]
+        vwire m2 $x $y $yv 0.42
+        set y $yv
+        via 2 $x $y
+    }
+    vwire m3 $x $y $yt 0.42
+    via 2 $x $yt
+}
+
+set cursor(N) 0.0
+set cursor(P) 0.0
+proc advance {side width} {
+    set x $::cursor($side)
+    set ::cursor($side) [expr {$x + $width + $::gap}]
+    return $x
+}
+
+# MOSFET
+# One generator call with its guard ring, the drains and sources strapped by
+# m2 bars (drains out to the left, sources to the right), the gate strapped at
+# both ends, and m3 drops from each terminal to the channel.
+proc mos {side model w l nf d g s b} {
+    set w [expr {double($w)}]
+    set pfet [string match pfet* $model]
+    set gpc [expr {$pfet ? 0.32 : 0.275}]
+    set dx [expr {$l + 0.29}]
+    set hx [expr {$nf * $dx / 2 + 0.57}]
+    set hy [expr {$w / 2 + $gpc + 0.51}]
+    set dir [expr {$side eq "N" ? 1 : -1}]
+    set x0 [expr {[advance $side [expr {2 * $hx + 3.2}]] + $hx + 2.2}]
+    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
+    place sky130_fd_pr__$model $x0 $y0 [dict merge [list w $w l $l nf $nf] $ring]
+
+    set left [expr {$x0 - $nf * $dx / 2}]
+    set right [expr {$x0 + $nf * $dx / 2}]
+    if {$nf == 1} {
+        set yd 0; set ys 0; set hb 0.4
+    } else {
+        set hb [expr {max(0.4, min($w / 2 - 0.3, 1.0))}]
+        set yd [expr {$w / 4}]; set ys [expr {-$w / 4}]
+    }
+    set xd [expr {$x0 - $hx - 0.8}]
+    set xs [expr {$x0 + $hx + 0.8}]
+    set over [expr {$nf == 1 ? 0.13 : 0.2}]
+    set lastd [expr {$left + 2 * ($nf / 2) * $dx + $over}]
+    hwire m2 $xd $lastd [expr {$y0 + $yd}] $hb
+    hwire m2 [expr {$left + $dx - $over}] $xs [expr {$y0 + $ys}] $hb
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$left + $j * $dx}]
+        set y [expr {$y0 + ($j % 2 ? $ys : $yd)}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+
+    # gate bars and end straps
+    set yg [expr {$w / 2 + $gpc}]
+    foreach sign {1 -1} {
+        hwire m1 [expr {$left - 0.51}] [expr {$right + 0.51}] [expr {$y0 + $sign * $yg}] 0.23
+    }
+    rect m1 [expr {$left - 0.51}] [expr {$y0 - $yg}] [expr {$left - 0.28}] [expr {$y0 + $yg}]
+    rect m1 [expr {$right + 0.28}] [expr {$y0 - $yg}] [expr {$right + 0.51}] [expr {$y0 + $yg}]
+
+    # drops
+    drop $side $d $xd [expr {$y0 + $yd}]
+    drop $side $s $xs [expr {$y0 + $ys}]
+    set ygate [expr {$y0 + $dir * $yg}]
+    set xg [expr {$left + ($nf / 2 + 0.5) * $dx}]
+    rect m1 [expr {$xg - 0.19}] [expr {$ygate - 0.16}] [expr {$xg + 0.19}] [expr {$ygate + 0.16}]
+    rect via1 [expr {$xg - 0.13}] [expr {$ygate - 0.13}] [expr {$xg + 0.13}] [expr {$ygate + 0.13}]
+    vwire m2 $xg [expr {$ygate - $dir * 0.2}] [expr {$ygate + $dir * 0.15}] 0.42
+    drop $side $g $xg [expr {$ygate + $dir * 0.15}]
+    set yring [expr {$y0 + $dir * $hy}]
+    set xb [expr {$x0 - $hx - 1.6}]
+    via 1 [expr {$x0 - $hx + 0.3}] $yring
+    hwire m2 $xb [expr {$x0 - $hx + 0.3}] $yring 0.42
+    drop $side $b $xb $yring
+}
+
+# TEST ROWS
+mos N nfet_01v8 5 2 4 ib ib vss vss
+mos N nfet_01v8 4 2 1 vbp1 ib vss vss
+mos P pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
+mos P pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
+
+# TRACKS
+set xend [expr {max($cursor(N), $cursor(P))}]
+foreach side {N P} {
+    foreach net $tracks($side) {
+        hwire m2 -45 $xend [track $side $net] $width
+    }
+}
+set xjoin -40.0
+foreach net $tracks(N) {
+    if {[lsearch $tracks(P) $net] < 0} continue
+    vwire m3 $xjoin [track N $net] [track P $net] 0.42
+    via 2 $xjoin [track N $net]
+    via 2 $xjoin [track P $net]
+    set xjoin [expr {$xjoin + 0.8}]
+}
+
+# PORT LABELS
+foreach net {in ing pz vo vtp tp_en ib vdd vss} {
+    set side [expr {[info exists track(N,$net)] ? "N" : "P"}]
+    set y [track $side $net]
+    box values -44.5um [grid [expr {$y - 0.2}]]um -44.0um [grid [expr {$y + 0.2}]]um
+    label $net c m2
+}
+
+save
+gds write build/layout/csa.gds
+quit -noprompt
