@@ -24,8 +24,9 @@ proc via {level x y} {
     lassign [dict get $::cut $level] type size lower upper
     set h [expr {$size / 2}]
     set p [expr {$h + 0.07}]
+    set q [expr {$level == 4 ? 0.8 : $p}]
     rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
-    rect $upper [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
+    rect $upper [expr {$x - $q}] [expr {$y - $q}] [expr {$x + $q}] [expr {$y + $q}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
@@ -155,6 +156,168 @@ proc mos {side model w l nf d g s b} {
     hwire m2 $xb [expr {$x0 - $hx + 0.3}] $yring 0.42
     drop $side $b $xb $yring
 }
+
+# MIM ARRAY
+# Cf, Ctest and Cpz units in one array of 23 by 19 inside a ring of dummies.
+# The centre column holds Cf (rows 0-4 and 14-18), Ctest (rows 5 and 13),
+# six fillers and the middle Cpz unit, so each group is point-symmetric about
+# the array centre. Top plates go up to m5 lanes, one a column; bottom plates
+# join along rows on m3 and up the Cpz columns on m4. The ring and the fillers
+# have both plates joined, the ring to vss and the fillers to s.
+set unit {w 4.85 l 4.85}
+set pxu 7.91
+set pyu 6.45
+set rows 19
+set columns 23
+set middle 11
+
+# Gaps between rows that carry m4 out of the array, named by the row below.
+# No top-plate via sits in them.
+set routing {-1 5 9 12 18}
+
+proc unit_x {c} { return [expr {$::mim_x + $c * $::pxu}] }
+proc unit_y {r} { return [expr {$::mim_y + $r * $::pyu}] }
+proc gap_y {g} { return [expr {[unit_y $g] + $::pyu / 2}] }
+
+proc role {r c} {
+    if {$r < 0 || $c < 0 || $r >= $::rows || $c >= $::columns} { return dummy }
+    if {$c != $::middle} { return pz }
+    if {$r <= 4 || $r >= 14} { return cf }
+    if {$r == 5 || $r == 13} { return ct }
+    if {$r == 9} { return pz }
+    return filler
+}
+
+# A via4 may not sit on the MIM contact, so the top plate reaches it through
+# a stub into the gap above or below the unit.
+proc plate_via {x y r} {
+    set side [expr {$r in $::routing ? -1 : 1}]
+    set yv [expr {$y + $side * 2.95}]
+    rect m4 [expr {$x - 0.66}] [expr {$y + $side * 2.23}] [expr {$x + 0.66}] $yv
+    via 4 $x $yv
+}
+
+# bottom contact of a unit out into a gap, as m4
+proc strip_out {x y g} {
+    set yg [gap_y $g]
+    rect m4 [expr {$x + 2.855}] [expr {min($y, $yg) - 0.3}] [expr {$x + 3.335}] [expr {max($y, $yg) + 0.3}]
+}
+
+proc mim_array {} {
+    global rows columns middle pxu pyu routing
+    set width [expr {($columns + 2) * $pxu + 16}]
+    set ::mim_x [expr {[advance P $width] + 6 + $pxu}]
+    set ::mim_y [expr {$::channel_top + $::gap + 13 + $pyu}]
+    for {set r -1} {$r <= $rows} {incr r} {
+        for {set c -1} {$c <= $columns} {incr c} {
+            set x [unit_x $c]; set y [unit_y $r]
+            place sky130_fd_pr__cap_mim_m3_1 $x $y $::unit
+            set kind [role $r $c]
+            if {$kind in {dummy filler}} {
+                rect m4 [expr {$x + 1.5}] [expr {$y - 1.0}] [expr {$x + 2.9}] [expr {$y + 1.0}]
+            }
+
+            # bottom plates along rows and, in the ring, up the sides
+            set right [role $r [expr {$c + 1}]]
+            set ring_row [expr {$r < 0 || $r >= $rows}]
+            if {$c < $columns && (($kind eq "dummy" && $right eq "dummy" && $ring_row) \
+                    || ($kind in {pz filler} && $right in {pz filler}))} {
+                rect m3 [expr {$x + 3.3}] [expr {$y - 2.625}] [expr {$x + $pxu - 3.3}] [expr {$y + 2.625}]
+            }
+            if {$r < $rows && ($c < 0 || $c >= $columns)} {
+                rect m3 [expr {$x - 3.355}] [expr {$y + 2.6}] [expr {$x + 3.355}] [expr {$y + $pyu - 2.6}]
+            }
+
+            # bottom contacts up the Cpz columns and the Cf groups
+            set above [role [expr {$r + 1}] $c]
+            set blocked [expr {$r in {5 12} && $c < $middle}]
+            if {$r >= 0 && $r < $rows - 1 && !$blocked && (($kind eq "pz" && $c != $middle) \
+                    || ($kind eq "cf" && $above eq "cf"))} {
+                rect m4 [expr {$x + 2.855}] [expr {$y + 2.5}] [expr {$x + 3.335}] [expr {$y + $pyu - 2.5}]
+            }
+
+            if {$kind eq "pz" && $c != $middle} { plate_via [expr {$x - 0.73}] $y $r }
+            if {$kind in {cf ct}} { plate_via [expr {$x - 2.2}] $y $r }
+        }
+    }
+
+    # m5 lanes and the pz bus below the ring
+    set bus [expr {[unit_y -1] - 5.0}]
+    set low [expr {[unit_y -1] - 8.0}]
+    set lane_top [expr {[unit_y [expr {$rows - 1}]] + 3.8}]
+    for {set c 0} {$c < $columns} {incr c} {
+        if {$c == $middle} continue
+        vwire m5 [expr {[unit_x $c] - 0.73}] $bus $lane_top 1.6
+        via 4 [expr {[unit_x $c] - 0.73}] $bus
+    }
+    hwire m4 [expr {[unit_x 0] - 1.5}] [expr {[unit_x [expr {$columns - 1}]] + 0.1}] $bus 1.4
+    set xpz [expr {[unit_x 0] + 3.1}]
+    via 3 $xpz $bus
+    drop P pz $xpz $bus m3
+
+    # in: the centre lane, down past the bus
+    set xm [unit_x $middle]
+    set xin [expr {$xm - 2.2}]
+    vwire m5 $xin $low $lane_top 1.6
+    via 4 $xin $low
+    vwire m4 $xin $low [expr {$low - 1.2}] 0.6
+    via 3 $xin [expr {$low - 1.2}]
+    drop P in $xin [expr {$low - 1.2}] m3
+
+    # middle Cpz unit: top plate over the gap to its right neighbour
+    set ym [unit_y 9]
+    set yg [gap_y 9]
+    rect m4 [expr {$xm - 0.2}] [expr {$ym + 2.2}] [expr {$xm + 1.0}] [expr {$yg + 0.3}]
+    hwire m4 [expr {$xm - 0.2}] [expr {[unit_x [expr {$middle + 1}]] + 0.2}] $yg 0.6
+    rect m4 [expr {[unit_x [expr {$middle + 1}]] - 1.0}] [expr {[unit_y 9] + 2.2}] \
+        [expr {[unit_x [expr {$middle + 1}]] + 0.2}] [expr {$yg + 0.3}]
+
+    # vo: both Cf groups out to the right
+    set xv [expr {[unit_x $columns] + 3.355 + 4.0}]
+    strip_out $xm [unit_y 0] -1
+    strip_out $xm [unit_y 18] 18
+    foreach g {-1 18} {
+        hwire m4 [expr {$xm + 2.855}] [expr {$xv + 0.3}] [gap_y $g] 0.6
+    }
+    vwire m4 $xv $low [expr {[gap_y 18] + 0.3}] 0.6
+    via 3 $xv $low
+    drop P vo $xv $low m3
+
+    # s: from the last column's bottom contacts, out to the right
+    set xs [expr {[unit_x $columns] + 3.355 + 1.5}]
+    set xl [unit_x [expr {$columns - 1}]]
+    strip_out $xl [unit_y 9] 9
+    hwire m4 [expr {$xl + 2.855}] [expr {$xs + 0.3}] [gap_y 9] 0.6
+    via 3 $xs [gap_y 9]
+    drop P s $xs [gap_y 9] m3
+
+    # The plate wires cut the s joins left of the centre, so s hops over
+    # them on m5 in the first column.
+    foreach {below above} {4 6 11 13} {
+        set x [expr {[unit_x 0] + 3.1}]
+        via 4 $x [gap_y $below]
+        via 4 $x [gap_y $above]
+        vwire m5 $x [gap_y $below] [gap_y $above] 1.6
+    }
+
+    # plate: both Ctest units out to the left
+    set xp [expr {[unit_x -1] - 3.355 - 2.0}]
+    strip_out $xm [unit_y 5] 5
+    strip_out $xm [unit_y 13] 12
+    foreach g {5 12} {
+        hwire m4 [expr {$xp - 0.3}] [expr {$xm + 3.335}] [gap_y $g] 0.6
+    }
+    vwire m4 $xp $low [expr {[gap_y 12] + 0.3}] 0.6
+    via 3 $xp $low
+    drop P plate $xp $low m3
+
+    # ring to vss
+    set xr [unit_x 2]
+    vwire m3 $xr [track P vss] [expr {[unit_y -1] - 2.5}] 0.6
+    via 2 $xr [track P vss]
+}
+
+mim_array
 
 # TEST ROWS
 mos N nfet_01v8 5 2 4 ib ib vss vss
