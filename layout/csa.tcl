@@ -23,7 +23,7 @@ set cut {0 {mcon 0.17 li m1} 1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.3
 proc via {level x y} {
     lassign [dict get $::cut $level] type size lower upper
     set h [expr {$size / 2}]
-    set p [expr {$h + 0.07}]
+    set p [expr {$level <= 2 ? 0.21 : $h + 0.07}]
     set q [expr {$level == 4 ? 0.8 : $p}]
     rect $lower [expr {$x - $p}] [expr {$y - $p}] [expr {$x + $p}] [expr {$y + $p}]
     rect $upper [expr {$x - $q}] [expr {$y - $q}] [expr {$x + $q}] [expr {$y + $q}]
@@ -318,6 +318,88 @@ proc mim_array {} {
 }
 
 mim_array
+
+# RESET ARRAY
+# Mf and its 40 copies as 5 rows of 9 units (W 6 um, L 20 um) in one well
+# tied to s, with a dummy at each row end and one more at each corner. Mf sits
+# at the centre and the copies around it, so a linear gradient cancels. Each
+# row has its own tap ring, because a ring round all five leaves the middle
+# row more than 15 um from a tap (LU.3).
+proc reset_array {} {
+    set w 6.0; set l 20.0; set nf 11; set m 5
+    set dx [expr {$l + 0.86}]
+    set dy [expr {$w + 0.97 + 0.69 + 1.0}]
+    set hx [expr {(($nf - 1) * $dx + $l + 0.58 + 0.85) / 2}]
+    set hr [expr {($w + 0.97 + 0.69) / 2}]
+    set hy [expr {($m - 1) * $dy / 2 + $hr}]
+    set x0 [expr {[advance P [expr {2 * $hx + 4}]] + $hx + 2}]
+    set y0 [expr {$::channel_top + $::gap + $hy + 1.5}]
+
+    set yg [expr {$w / 2 + 0.32}]
+    set reach [expr {$l / 2 + 0.145}]
+    set xl [expr {$x0 - $hx - 1.0}]
+    set xr [expr {$x0 + $hx + 1.0}]
+    set xgate [expr {$x0 - 2 * $dx + 0.25}]
+    for {set j 0} {$j < $m} {incr j} {
+        set yr [expr {$y0 + ($j - ($m - 1) / 2.0) * $dy}]
+        place sky130_fd_pr__pfet_01v8 $x0 $yr [list w $w l $l nf $nf doverlap 0 viagb 100]
+        set first [expr {$j == 0 || $j == $m - 1 ? 2 : 1}]
+        set last [expr {$nf - 1 - $first}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set xc [expr {$x0 + ($k - ($nf - 1) / 2.0) * $dx}]
+            set sign [expr {$k % 2 ? -1 : 1}]
+            set xd [expr {$xc - $sign * $reach}]
+            set xs [expr {$xc + $sign * $reach}]
+            set dummy [expr {$k < $first || $k > $last}]
+            set band [expr {$dummy ? -1.8 : ($j == 2 && $k == 5 ? 0.4 : 1.8)}]
+            foreach {x b} [list $xs -1.8 $xd $band] {
+                rect m1 [expr {$x - 0.13}] [expr {$yr + $b - 0.2}] [expr {$x + 0.13}] [expr {$yr + $b + 0.2}]
+                rect via1 [expr {$x - 0.13}] [expr {$yr + $b - 0.13}] [expr {$x + 0.13}] [expr {$yr + $b + 0.13}]
+            }
+            # dummy gate to its source
+            if {$dummy} {
+                foreach side {1 -1} {
+                    rect m1 [expr {$xc + $sign * 9.5}] [expr {$yr + $side * 2.6}] \
+                        [expr {$xs + $sign * 0.13}] [expr {$yr + $side * ($yg + 0.115)}]
+                }
+            }
+        }
+        foreach side {1 -1} {
+            set y [expr {$yr + $side * $yg}]
+            set a [expr {$x0 + ($first - ($nf - 1) / 2.0) * $dx - $l / 2 + 0.02}]
+            set b [expr {$x0 + ($last - ($nf - 1) / 2.0) * $dx + $l / 2 - 0.02}]
+            hwire m1 $a $b $y 0.23
+            via 1 [expr {$xgate - 0.5}] $y
+            hwire m2 [expr {$xgate - 0.5}] $xgate $y 0.42
+            via 2 $xgate $y
+        }
+        hwire m2 $xl [expr {$x0 + $hx - 0.3}] [expr {$yr - 1.8}] 0.8
+        hwire m2 [expr {$x0 - $hx + 0.3}] $xr [expr {$yr + 1.8}] 0.8
+        set yring [expr {$yr - $hr}]
+        via 1 [expr {$x0 - $hx + 0.5}] $yring
+        hwire m2 $xl [expr {$x0 - $hx + 0.5}] $yring 0.42
+    }
+
+    # one well across the rows
+    rect nwell [expr {$x0 - $hx - 0.265}] [expr {$y0 - $hy - 0.265}] [expr {$x0 + $hx + 0.265}] [expr {$y0 + $hy + 0.265}]
+
+    # collectors and drops
+    set ytop [expr {$y0 + ($m - 1) / 2.0 * $dy + 2.2}]
+    set ybot [expr {$y0 - $hy}]
+    set ypz [expr {$y0 - ($m - 1) / 2.0 * $dy + 1.8}]
+    vwire m2 $xl $ybot $ytop 0.6
+    vwire m2 $xr $ypz $ytop 0.6
+    drop P s $xl $ybot
+    drop P pz $xr $ypz
+    set ylow [expr {$y0 - ($m - 1) / 2.0 * $dy - $yg}]
+    vwire m3 $xgate $ylow [expr {$y0 + ($m - 1) / 2.0 * $dy + $yg}] 0.42
+    drop P vgf $xgate $ylow m3
+    set xin [expr {$x0 + 10.145}]
+    via 2 $xin [expr {$y0 + 0.4}]
+    drop P in $xin [expr {$y0 + 0.4}] m3
+}
+
+reset_array
 
 # TEST ROWS
 mos N nfet_01v8 5 2 4 ib ib vss vss
