@@ -58,8 +58,8 @@ proc place {device x y params} {
 # CHANNEL
 # Horizontal m2 tracks, one a net, with row N below and row P above. A net
 # used on both sides has a track in each half, joined at the left end.
-set tracks(N) {vss ib vbp1 vbp2 vgf snr sn vbn1r vbn2r fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
-set tracks(P) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vgr vgf fold vo casp s pz in plate ing tp_en tp_enb vtp vss}
+set tracks(N) {vss ib vbp1 vbp2 vgf vgr snr sn vbn1r vbn2r fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
+set tracks(P) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vgr vgf fold vo casp s pz in plate ing tp_en tp_enb vtp vss}
 set pitch 1.0
 set width 0.5
 set index 0
@@ -75,11 +75,12 @@ set gap 3.0
 proc track {side net} { return $::track($side,$net) }
 
 # m3 from a terminal at x y to the net's track; the terminal is on layer from.
-proc drop {side net x y {from m2}} {
+proc drop {side net x y {from m2} {offset 0.3} {width 0.42}} {
     set yt [track $side $net]
     if {$from eq "m2"} {
-        set yv [expr {$side eq "N" ? $y + 0.3 : $y - 0.3}]
-        vwire m2 $x $y $yv 0.42
+        set sign [expr {$side eq "N" ? 1 : -1}]
+        set yv [expr {$y + $sign * $offset}]
+        vwire m2 $x [expr {$y - $sign * 0.21}] $yv $width
         set y $yv
         via 2 $x $y
     }
@@ -121,11 +122,11 @@ proc mos {side model w l nf d g s b} {
         set yd [expr {$w / 4}]; set ys [expr {-$w / 4}]
     }
     set xd [expr {$x0 - $hx - 0.8}]
-    set xs [expr {$x0 + $hx + 0.8}]
+    set xs [expr {$nf == 1 ? $x0 + $dx / 2 : $x0 + $hx + 0.8}]
     set over [expr {$nf == 1 ? 0.13 : 0.2}]
     set lastd [expr {$left + 2 * ($nf / 2) * $dx + $over}]
     hwire m2 $xd $lastd [expr {$y0 + $yd}] $hb
-    hwire m2 [expr {$left + $dx - $over}] $xs [expr {$y0 + $ys}] $hb
+    if {$nf > 1} { hwire m2 [expr {$left + $dx - $over}] $xs [expr {$y0 + $ys}] $hb }
     for {set j 0} {$j <= $nf} {incr j} {
         set x [expr {$left + $j * $dx}]
         set y [expr {$y0 + ($j % 2 ? $ys : $yd)}]
@@ -143,17 +144,28 @@ proc mos {side model w l nf d g s b} {
 
     # drops
     drop $side $d $xd [expr {$y0 + $yd}]
-    drop $side $s $xs [expr {$y0 + $ys}]
+    if {$nf == 1} {
+        drop $side $s $xs $y0 m2 0.7 0.3
+    } else {
+        drop $side $s $xs [expr {$y0 + $ys}]
+    }
     set ygate [expr {$y0 + $dir * $yg}]
-    set xg [expr {$left + ($nf / 2 + 0.5) * $dx}]
+    # A single finger takes its gate via beside the diffusion, clear of the
+    # source and drain strips.
+    if {$nf == 1} {
+        set xg [expr {$right + 0.9}]
+        rect m1 [expr {$right + 0.51}] [expr {$ygate - 0.16}] [expr {$xg + 0.19}] [expr {$ygate + 0.16}]
+    } else {
+        set xg [expr {$left + ($nf / 2 + 0.5) * $dx}]
+    }
     rect m1 [expr {$xg - 0.19}] [expr {$ygate - 0.16}] [expr {$xg + 0.19}] [expr {$ygate + 0.16}]
     rect via1 [expr {$xg - 0.13}] [expr {$ygate - 0.13}] [expr {$xg + 0.13}] [expr {$ygate + 0.13}]
     vwire m2 $xg [expr {$ygate - $dir * 0.2}] [expr {$ygate + $dir * 0.15}] 0.42
     drop $side $g $xg [expr {$ygate + $dir * 0.15}]
     set yring [expr {$y0 + $dir * $hy}]
     set xb [expr {$x0 - $hx - 1.6}]
-    via 1 [expr {$x0 - $hx + 0.3}] $yring
-    hwire m2 $xb [expr {$x0 - $hx + 0.3}] $yring 0.42
+    via 1 [expr {$x0 - $hx + 0.15}] $yring
+    hwire m2 $xb [expr {$x0 - $hx + 0.15}] $yring 0.42
     drop $side $b $xb $yring
 }
 
@@ -401,11 +413,163 @@ proc reset_array {} {
 
 reset_array
 
-# TEST ROWS
+# SERIES CHAIN
+# The filter resistors: n devices in series as rows of shared-diffusion
+# fingers, snaked from row to row on m2, every gate on one net.
+proc chain {side model w l n rows gate a b body} {
+    set w [expr {double($w)}]
+    set pfet [string match pfet* $model]
+    set gpc [expr {$pfet ? 0.32 : 0.275}]
+    set nf [expr {$n / $rows}]
+    set dx [expr {$l + 0.29}]
+    set fh [expr {$w + 2 * ($gpc + 0.165)}]
+    set dy [expr {$fh + 0.21}]
+    set hx [expr {$nf * $dx / 2 + 0.57}]
+    set hy [expr {(($rows - 1) * $dy + $fh + 0.69) / 2}]
+    set dir [expr {$side eq "N" ? 1 : -1}]
+    set x0 [expr {[advance $side [expr {2 * $hx + 4.0}]] + $hx + 3.0}]
+    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
+    place sky130_fd_pr__$model $x0 $y0 [dict merge [list w $w l $l nf $nf m $rows] $ring]
+
+    set left [expr {$x0 - $nf * $dx / 2}]
+    set right [expr {$x0 + $nf * $dx / 2}]
+    set yg [expr {$w / 2 + $gpc}]
+    for {set k 0} {$k < $rows} {incr k} {
+        set y [expr {$y0 + ($k - ($rows - 1) / 2.0) * $dy}]
+        set row_y($k) $y
+        foreach sign {1 -1} {
+            hwire m1 [expr {$left - 0.51}] [expr {$right + 0.51}] [expr {$y + $sign * $yg}] 0.23
+        }
+        foreach x [list $left $right] {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        if {$k > 0} {
+            set x [expr {$k % 2 ? $right : $left}]
+            vwire m2 $x [expr {$row_y([expr {$k - 1}]) - 0.21}] [expr {$y + 0.21}] 0.42
+        }
+    }
+    set ylow [expr {$row_y(0) - $yg}]
+    set yhigh [expr {$row_y([expr {$rows - 1}]) + $yg}]
+    rect m1 [expr {$left - 0.51}] $ylow [expr {$left - 0.28}] $yhigh
+    rect m1 [expr {$right + 0.28}] $ylow [expr {$right + 0.51}] $yhigh
+
+    # ends, gate and body
+    set last [expr {$rows - 1}]
+    set xend [expr {$last % 2 ? $left : $right}]
+    set xa [expr {$x0 - $hx - 0.8}]
+    set xb [expr {$xend == $left ? $x0 - $hx - 1.6 : $x0 + $hx + 0.8}]
+    hwire m2 $xa [expr {$left + 0.21}] $row_y(0) 0.42
+    hwire m2 [expr {min($xb, $xend - 0.21)}] [expr {max($xb, $xend + 0.21)}] $row_y($last) 0.42
+    drop $side $a $xa $row_y(0)
+    drop $side $b $xb $row_y($last)
+    set near [expr {$dir > 0 ? $last : 0}]
+    set ygate [expr {$row_y($near) + $dir * $yg}]
+    set xg [expr {$left + ($nf / 2 + 0.5) * $dx}]
+    rect m1 [expr {$xg - 0.19}] [expr {$ygate - 0.16}] [expr {$xg + 0.19}] [expr {$ygate + 0.16}]
+    rect via1 [expr {$xg - 0.13}] [expr {$ygate - 0.13}] [expr {$xg + 0.13}] [expr {$ygate + 0.13}]
+    vwire m2 $xg [expr {$ygate - $dir * 0.2}] [expr {$ygate + $dir * 0.15}] 0.42
+    drop $side $gate $xg [expr {$ygate + $dir * 0.15}]
+    set yring [expr {$y0 + $dir * $hy}]
+    set xbody [expr {$x0 - $hx - 2.4}]
+    via 1 [expr {$x0 - $hx + 0.3}] $yring
+    hwire m2 $xbody [expr {$x0 - $hx + 0.3}] $yring 0.42
+    drop $side $body $xbody $yring
+}
+
+# POLY RESISTOR
+# nx segments of the kit's high-resistance poly in series, joined at
+# alternate ends on m1; the far end leaves on m2 round the side.
+proc resistor {side width l nx a b} {
+    set model [dict get {0.35 0p35 1.41 1p41 5.73 5p73} $width]
+    set dx [expr {$width + 0.48}]
+    set hx [expr {(($nx - 1) * $dx + $width + 1.13) / 2}]
+    set hy [expr {$l / 2 + 2.645}]
+    set dir [expr {$side eq "N" ? 1 : -1}]
+    set x0 [expr {[advance $side [expr {2 * $hx + 5.0}]] + $hx + 3.0}]
+    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
+    place sky130_fd_pr__res_high_po_$model $x0 $y0 [dict merge [list w $width l $l nx $nx] $ring]
+
+    set yend [expr {$l / 2 + 1.0}]
+    set first [expr {$x0 - ($nx - 1) * $dx / 2}]
+    for {set i 0} {$i < $nx - 1} {incr i} {
+        set y [expr {$y0 + ($i % 2 ? $dir : -$dir) * $yend}]
+        hwire m1 [expr {$first + $i * $dx}] [expr {$first + ($i + 1) * $dx}] $y 0.5
+    }
+    set ya [expr {$y0 + $dir * $yend}]
+    set xlast [expr {$first + ($nx - 1) * $dx}]
+    set yb [expr {$y0 + ($nx % 2 ? -$dir : $dir) * $yend}]
+    via 1 $first $ya
+    hwire m2 [expr {$x0 - $hx - 0.8}] $first $ya 0.42
+    drop $side $a [expr {$x0 - $hx - 0.8}] $ya
+    via 1 $xlast $yb
+    hwire m2 $xlast [expr {$x0 + $hx + 0.8}] $yb 0.42
+    drop $side $b [expr {$x0 + $hx + 0.8}] $yb
+    set yring [expr {$y0 + $dir * $hy}]
+    via 1 [expr {$x0 - $hx + 0.3}] $yring
+    hwire m2 [expr {$x0 - $hx - 1.6}] [expr {$x0 - $hx + 0.3}] $yring 0.42
+    drop $side vss [expr {$x0 - $hx - 1.6}] $yring
+}
+
+# FILTER CAPACITOR
+# One MIM of side a. The top plate leaves through an m4 stub and a via3 kept
+# 1.34 um from the MIM (capm.11); the bottom plate's own m3 runs to the track.
+proc filter_cap {side a top bottom} {
+    set a [expr {double($a)}]
+    set h [expr {$a / 2 + 0.93}]
+    set dir [expr {$side eq "N" ? 1 : -1}]
+    set x0 [expr {[advance $side [expr {2 * $h + 1.0}]] + $h + 0.5}]
+    set y0 [expr {$side eq "N" ? -$::gap - $a / 2 - 3.0 : $::channel_top + $::gap + $a / 2 + 3.0}]
+    place sky130_fd_pr__cap_mim_m3_1 $x0 $y0 [list w $a l $a]
+    set xt [expr {$x0 - $a / 4}]
+    set yv [expr {$y0 + $dir * ($a / 2 + 2.0)}]
+    rect m4 [expr {$xt - 1.0}] [expr {$y0 + $dir * ($a / 2 - 0.195)}] [expr {$xt + 1.0}] $yv
+    via 3 $xt $yv
+    drop $side $top $xt $yv m3
+    set xb [expr {$x0 + $a / 2 + 0.4}]
+    drop $side $bottom $xb [expr {$y0 + $dir * ($a / 2 + 0.1)}] m3
+}
+
+# ROW N: NMOS, RESISTORS AND FILTER CAPACITORS
 mos N nfet_01v8 5 2 4 ib ib vss vss
 mos N nfet_01v8 4 2 1 vbp1 ib vss vss
+mos N nfet_01v8 4 2 1 vbp2 ib vss vss
+mos N nfet_01v8 4 2 1 vgf ib vss vss
+mos N nfet_01v8 16 4 1 vbn1r vbn1r snr vss
+resistor N 1.41 35.4 1 vss snr
+mos N nfet_01v8 0.42 8 1 vbn2r vbn2r vss vss
+chain N nfet_01v8 0.42 19 20 4 vdd vbp1 vbp1f vss
+mos N nfet_01v8 8.105 4 38 fold vbn1 sn vss
+resistor N 5.73 7.46 1 vss sn
+mos N nfet_01v8 10 1 8 vo vbn2 fold vss
+resistor N 0.35 35.57 7 vgf vgr
+mos N nfet_01v8 0.5 0.15 1 tp_enb tp_en vss vss
+mos N nfet_01v8 2 0.15 1 plate tp_en vtp vss
+foreach {a top bottom} {28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd
+        22.36 vbn1 vss 22.36 vbn1 vss 29.98 vbp1f vdd 29.98 vbp1f vdd
+        28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss
+        28.28 vbn2 vdd 28.28 vbn2 vdd 30 vbn2 vss 27.4 vo vss} {
+    filter_cap N $a $top $bottom
+}
+
+# ROW P: PMOS
 mos P pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
+mos P pfet_01v8 3 6 1 vbp2 vbp2 vdd vdd
 mos P pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
+mos P pfet_01v8 2 1 1 vbn2r vbp1f vdd vdd
+chain P pfet_01v8_lvt 0.42 20 32 4 vss vbn1r vbn1 vdd
+chain P pfet_01v8_lvt 0.42 20 20 4 vss vbn2r vbn2 vdd
+mos P pfet_01v8 5 0.25 291 fold ing vdd vdd
+mos P pfet_01v8 5 0.5 8 vo vbp2 casp vdd
+mos P pfet_01v8 2 1 12 casp vbp1f vdd vdd
+mos P pfet_01v8 5 0.25 2 vgr vgr vdd vdd
+mos P pfet_01v8 2 1 40 s vbp1f vdd vdd
+mos P pfet_01v8_lvt 10 0.5 8 vss vo s s
+mos P pfet_01v8 1 0.15 1 tp_enb tp_en vdd vdd
+mos P pfet_01v8 4 0.15 1 plate tp_enb vtp vdd
+mos P pfet_01v8 4 0.15 1 plate tp_en vdd vdd
 
 # TRACKS
 set xend [expr {max($cursor(N), $cursor(P))}]
