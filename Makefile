@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+.PHONY: all netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
 
 all: netlist
 
@@ -28,6 +28,11 @@ layout: build/layout/csa.gds
 build/layout/csa.gds: layout/csa.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-plot: doc/plots/csa_layout.png
+
+doc/plots/csa_layout.png: build/layout/csa.gds layout/plot.py
+	klayout -zz -r layout/plot.py
 
 # TESTS AND SIGN-OFF
 # signoff's verdict is the last line that this target prints.

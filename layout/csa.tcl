@@ -86,6 +86,7 @@ proc drop {side net x y {from m2} {offset 0.3} {width 0.42}} {
     }
     vwire m3 $x $y $yt 0.42
     via 2 $x $yt
+    lappend ::used($side,$net) $x
 }
 
 set cursor(N) 0.0
@@ -168,6 +169,10 @@ proc mos {side model w l nf d g s b} {
     hwire m2 $xb [expr {$x0 - $hx + 0.15}] $yring 0.42
     drop $side $b $xb $yring
 }
+
+# INPUT DEVICE
+# W 1455 um as 291 fingers of 5 um, gate strapped at both ends.
+mos P pfet_01v8 5 0.25 291 fold ing vdd vdd
 
 # MIM ARRAY
 # Cf, Ctest and Cpz units in one array of 23 by 19 inside a ring of dummies.
@@ -324,9 +329,7 @@ proc mim_array {} {
     drop P plate $xp $low m3
 
     # ring to vss
-    set xr [unit_x 2]
-    vwire m3 $xr [track P vss] [expr {[unit_y -1] - 2.5}] 0.6
-    via 2 $xr [track P vss]
+    drop P vss [unit_x 2] [expr {[unit_y -1] - 2.5}] m3
 }
 
 mim_array
@@ -555,41 +558,46 @@ foreach {a top bottom} {28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 
 }
 
 # ROW P: PMOS
+mos P pfet_01v8_lvt 10 0.5 8 vss vo s s
+mos P pfet_01v8 2 1 40 s vbp1f vdd vdd
 mos P pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
 mos P pfet_01v8 3 6 1 vbp2 vbp2 vdd vdd
 mos P pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
 mos P pfet_01v8 2 1 1 vbn2r vbp1f vdd vdd
 chain P pfet_01v8_lvt 0.42 20 32 4 vss vbn1r vbn1 vdd
 chain P pfet_01v8_lvt 0.42 20 20 4 vss vbn2r vbn2 vdd
-mos P pfet_01v8 5 0.25 291 fold ing vdd vdd
 mos P pfet_01v8 5 0.5 8 vo vbp2 casp vdd
 mos P pfet_01v8 2 1 12 casp vbp1f vdd vdd
 mos P pfet_01v8 5 0.25 2 vgr vgr vdd vdd
-mos P pfet_01v8 2 1 40 s vbp1f vdd vdd
-mos P pfet_01v8_lvt 10 0.5 8 vss vo s s
 mos P pfet_01v8 1 0.15 1 tp_enb tp_en vdd vdd
 mos P pfet_01v8 4 0.15 1 plate tp_enb vtp vdd
 mos P pfet_01v8 4 0.15 1 plate tp_en vdd vdd
 
 # TRACKS
-set xend [expr {max($cursor(N), $cursor(P))}]
-foreach side {N P} {
-    foreach net $tracks($side) {
-        hwire m2 -45 $xend [track $side $net] $width
-    }
-}
+# Each track runs from its drops to the left end, where the ports are
+# labelled and the two halves of a shared net are joined.
+set ports {in ing pz vo vtp tp_en ib vdd vss}
 set xjoin -40.0
 foreach net $tracks(N) {
-    if {[lsearch $tracks(P) $net] < 0} continue
+    if {![info exists used(N,$net)] || ![info exists used(P,$net)]} continue
+    foreach side {N P} { lappend used($side,$net) $xjoin }
     vwire m3 $xjoin [track N $net] [track P $net] 0.42
     via 2 $xjoin [track N $net]
     via 2 $xjoin [track P $net]
     set xjoin [expr {$xjoin + 0.8}]
 }
+foreach side {N P} {
+    foreach net $tracks($side) {
+        if {![info exists used($side,$net)]} continue
+        set xs [lsort -real $used($side,$net)]
+        set x1 [expr {$net in $ports ? -45.0 : [lindex $xs 0] - 0.3}]
+        hwire m2 $x1 [expr {[lindex $xs end] + 0.3}] [track $side $net] $width
+    }
+}
 
 # PORT LABELS
 foreach net {in ing pz vo vtp tp_en ib vdd vss} {
-    set side [expr {[info exists track(N,$net)] ? "N" : "P"}]
+    set side [expr {[info exists used(N,$net)] ? "N" : "P"}]
     set y [track $side $net]
     box values -44.5um [grid [expr {$y - 0.2}]]um -44.0um [grid [expr {$y + 0.2}]]um
     label $net c m2
