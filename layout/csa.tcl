@@ -60,16 +60,18 @@ proc place {device x y params} {
 # used on both sides has a track in each half, joined at the left end.
 set tracks(N) {vss ib vbp1 vbp2 vgf vgr snr sn vbn1r vbn2r fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
 set tracks(P) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vgr vgf fold vo casp s pz in plate ing tp_en tp_enb vtp vss}
-set pitch 1.0
-set width 0.5
-set index 0
+# The supplies carry the CSA's 433 uA, so their tracks are 3 um wide.
+set supplies {vdd vss}
+set y 0.5
 foreach side {N P} {
     foreach net $tracks($side) {
-        set track($side,$net) [expr {1.0 + $index * $pitch}]
-        incr index
+        set tw [expr {$net in $supplies ? 3.0 : 0.5}]
+        set track($side,$net) [expr {$y + $tw / 2}]
+        set track_width($side,$net) $tw
+        set y [expr {$y + $tw + 0.5}]
     }
 }
-set channel_top [expr {1.0 + $index * $pitch}]
+set channel_top $y
 set gap 3.0
 
 proc track {side net} { return $::track($side,$net) }
@@ -85,7 +87,9 @@ proc drop {side net x y {from m2} {offset 0.3} {width 0.42}} {
         via 2 $x $y
     }
     vwire m3 $x $y $yt 0.42
-    via 2 $x $yt
+    set h [expr {$::track_width($side,$net) / 2 - 0.15}]
+    rect m3 [expr {$x - 0.21}] [expr {$yt - $h - 0.07}] [expr {$x + 0.21}] [expr {$yt + $h + 0.07}]
+    rect via2 [expr {$x - 0.14}] [expr {$yt - max($h, 0.14)}] [expr {$x + 0.14}] [expr {$yt + max($h, 0.14)}]
     lappend ::used($side,$net) $x
 }
 
@@ -145,6 +149,18 @@ proc mos {side model w l nf d g s b} {
 
     # drops
     drop $side $d $xd [expr {$y0 + $yd}]
+
+    # more supply drops along a long source bar, about every 30 um
+    if {$nf > 1 && $s in $::supplies} {
+        set next [expr {$left + 30.0}]
+        for {set j 2} {$j < $nf - 1} {incr j 2} {
+            set x [expr {$left + $j * $dx}]
+            if {$x >= $next && abs($x - $x0) > 5.0} {
+                drop $side $s $x [expr {$y0 + $ys}]
+                set next [expr {$x + 30.0}]
+            }
+        }
+    }
     if {$nf == 1} {
         drop $side $s $xs $y0 m2 0.7 0.3
     } else {
@@ -410,8 +426,9 @@ proc reset_array {} {
     vwire m3 $xgate $ylow [expr {$y0 + ($m - 1) / 2.0 * $dy + $yg}] 0.42
     drop P vgf $xgate $ylow m3
     set xin [expr {$x0 + 10.145}]
-    via 2 $xin [expr {$y0 + 0.4}]
-    drop P in $xin [expr {$y0 + 0.4}] m3
+    vwire m2 $xin [expr {$y0 + 0.61}] [expr {$y0 - 0.31}] 0.42
+    via 2 $xin [expr {$y0 - 0.1}]
+    drop P in $xin [expr {$y0 - 0.1}] m3
 }
 
 reset_array
@@ -581,17 +598,22 @@ set xjoin -40.0
 foreach net $tracks(N) {
     if {![info exists used(N,$net)] || ![info exists used(P,$net)]} continue
     foreach side {N P} { lappend used($side,$net) $xjoin }
-    vwire m3 $xjoin [track N $net] [track P $net] 0.42
-    via 2 $xjoin [track N $net]
-    via 2 $xjoin [track P $net]
-    set xjoin [expr {$xjoin + 0.8}]
+    set jw [expr {$net in $supplies ? 2.0 : 0.42}]
+    vwire m3 [expr {$xjoin + $jw / 2 - 0.21}] [expr {[track N $net] - $track_width(N,$net) / 2}] \
+        [expr {[track P $net] + $track_width(P,$net) / 2}] $jw
+    foreach side {N P} {
+        set h [expr {max($track_width($side,$net) / 2 - 0.15, 0.14)}]
+        rect via2 [expr {$xjoin - 0.14}] [expr {[track $side $net] - $h}] \
+            [expr {$xjoin + $jw - 0.28}] [expr {[track $side $net] + $h}]
+    }
+    set xjoin [expr {$xjoin + $jw + 0.4}]
 }
 foreach side {N P} {
     foreach net $tracks($side) {
         if {![info exists used($side,$net)]} continue
         set xs [lsort -real $used($side,$net)]
         set x1 [expr {$net in $ports ? -45.0 : [lindex $xs 0] - 0.3}]
-        hwire m2 $x1 [expr {[lindex $xs end] + 0.3}] [track $side $net] $width
+        hwire m2 $x1 [expr {[lindex $xs end] + 0.3}] [track $side $net] $track_width($side,$net)
     }
 }
 
