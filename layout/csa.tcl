@@ -55,24 +55,42 @@ proc place {device x y params} {
     getcell $::drawn($key) child 0 0
 }
 
-# CHANNEL
-# Horizontal m2 tracks, one a net, with row N below and row P above. A net
-# used on both sides has a track in each half, joined at the left end.
-set tracks(N) {vss ib vbp1 vbp2 vgf vgr snr sn vbn1r vbn2r fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
-set tracks(P) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vgr vgf fold vo casp s pz in plate ing tp_en tp_enb vtp vss}
+# CHANNELS
+# Two bands, each a channel of horizontal m2 tracks (one a net) between a row
+# below it (N) and a row above it (P): N2, channel 2, P2, then N1, channel 1,
+# P1 upwards. A net used by several rows has a track in each, joined at the
+# left end.
+set tracks(N2) {vss vdd vbn1 vbn2 vbp1f vo vgf vgr snr sn}
+set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vo casp s vgr tp_en tp_enb plate vtp vss}
+set tracks(N1) {vss ib vbp1 vbp2 vgf vbn1r vbn2r snr sn fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
+set tracks(P1) {vdd fold ing vss vo s pz in plate vgf}
+set gap 3.0
+
 # The supplies carry the CSA's 433 uA, so their tracks are 3 um wide.
 set supplies {vdd vss}
 set y 0.5
-foreach side {N P} {
+foreach {side space} {N2 0 P2 0 N1 38.0 P1 0} {
+    set y [expr {$y + $space}]
+    if {$side in {N2 N1}} { set channel($side) $y }
     foreach net $tracks($side) {
         set tw [expr {$net in $supplies ? 3.0 : 0.5}]
         set track($side,$net) [expr {$y + $tw / 2}]
         set track_width($side,$net) $tw
         set y [expr {$y + $tw + 0.5}]
     }
+    if {$side in {P2 P1}} { set channel($side) $y }
 }
-set channel_top $y
-set gap 3.0
+
+# A row below its channel faces up, a row above it faces down.
+proc facing {side} { return [expr {[string index $side 0] eq "N" ? 1 : -1}] }
+
+# centre of an item of half-height half, hung from its row's channel
+proc origin {side half} {
+    if {[facing $side] > 0} {
+        return [expr {$::channel($side) - $::gap - $half - 0.5}]
+    }
+    return [expr {$::channel($side) + $::gap + $half + 0.5}]
+}
 
 proc track {side net} { return $::track($side,$net) }
 
@@ -80,7 +98,7 @@ proc track {side net} { return $::track($side,$net) }
 proc drop {side net x y {from m2} {offset 0.3} {width 0.42}} {
     set yt [track $side $net]
     if {$from eq "m2"} {
-        set sign [expr {$side eq "N" ? 1 : -1}]
+        set sign [facing $side]
         set yv [expr {$y + $sign * $offset}]
         vwire m2 $x [expr {$y - $sign * 0.21}] $yv $width
         set y $yv
@@ -93,8 +111,7 @@ proc drop {side net x y {from m2} {offset 0.3} {width 0.42}} {
     lappend ::used($side,$net) $x
 }
 
-set cursor(N) 0.0
-set cursor(P) 0.0
+foreach side {N2 P2 N1 P1} { set cursor($side) 0.0 }
 proc advance {side width} {
     set x $::cursor($side)
     set ::cursor($side) [expr {$x + $width + $::gap}]
@@ -112,9 +129,9 @@ proc mos {side model w l nf d g s b} {
     set dx [expr {$l + 0.29}]
     set hx [expr {$nf * $dx / 2 + 0.57}]
     set hy [expr {$w / 2 + $gpc + 0.51}]
-    set dir [expr {$side eq "N" ? 1 : -1}]
+    set dir [facing $side]
     set x0 [expr {[advance $side [expr {2 * $hx + 3.2}]] + $hx + 2.2}]
-    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set y0 [origin $side $hy]
     set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
     place sky130_fd_pr__$model $x0 $y0 [dict merge [list w $w l $l nf $nf] $ring]
 
@@ -188,7 +205,7 @@ proc mos {side model w l nf d g s b} {
 
 # INPUT DEVICE
 # W 1455 um as 291 fingers of 5 um, gate strapped at both ends.
-mos P pfet_01v8 5 0.25 291 fold ing vdd vdd
+mos P1 pfet_01v8 5 0.25 291 fold ing vdd vdd
 
 # MIM ARRAY
 # Cf, Ctest and Cpz units in one array of 23 by 19 inside a ring of dummies.
@@ -239,8 +256,8 @@ proc strip_out {x y g} {
 proc mim_array {} {
     global rows columns middle pxu pyu routing
     set width [expr {($columns + 2) * $pxu + 16}]
-    set ::mim_x [expr {[advance P $width] + 6 + $pxu}]
-    set ::mim_y [expr {$::channel_top + $::gap + 13 + $pyu}]
+    set ::mim_x [expr {[advance P1 $width] + 6 + $pxu}]
+    set ::mim_y [expr {$::channel(P1) + $::gap + 13 + $pyu}]
     for {set r -1} {$r <= $rows} {incr r} {
         for {set c -1} {$c <= $columns} {incr c} {
             set x [unit_x $c]; set y [unit_y $r]
@@ -286,7 +303,7 @@ proc mim_array {} {
     hwire m4 [expr {[unit_x 0] - 1.5}] [expr {[unit_x [expr {$columns - 1}]] + 0.1}] $bus 1.4
     set xpz [expr {[unit_x 0] + 3.1}]
     via 3 $xpz $bus
-    drop P pz $xpz $bus m3
+    drop P1 pz $xpz $bus m3
 
     # in: the centre lane, down past the bus
     set xm [unit_x $middle]
@@ -295,7 +312,7 @@ proc mim_array {} {
     via 4 $xin $low
     vwire m4 $xin $low [expr {$low - 1.2}] 0.6
     via 3 $xin [expr {$low - 1.2}]
-    drop P in $xin [expr {$low - 1.2}] m3
+    drop P1 in $xin [expr {$low - 1.2}] m3
 
     # middle Cpz unit: top plate over the gap to its right neighbour
     set ym [unit_y 9]
@@ -314,7 +331,7 @@ proc mim_array {} {
     }
     vwire m4 $xv $low [expr {[gap_y 18] + 0.3}] 0.6
     via 3 $xv $low
-    drop P vo $xv $low m3
+    drop P1 vo $xv $low m3
 
     # s: from the last column's bottom contacts, out to the right
     set xs [expr {[unit_x $columns] + 3.355 + 1.5}]
@@ -322,7 +339,7 @@ proc mim_array {} {
     strip_out $xl [unit_y 9] 9
     hwire m4 [expr {$xl + 2.855}] [expr {$xs + 0.3}] [gap_y 9] 0.6
     via 3 $xs [gap_y 9]
-    drop P s $xs [gap_y 9] m3
+    drop P1 s $xs [gap_y 9] m3
 
     # The plate wires cut the s joins left of the centre, so s hops over
     # them on m5 in the first column.
@@ -342,10 +359,10 @@ proc mim_array {} {
     }
     vwire m4 $xp $low [expr {[gap_y 12] + 0.3}] 0.6
     via 3 $xp $low
-    drop P plate $xp $low m3
+    drop P1 plate $xp $low m3
 
     # ring to vss
-    drop P vss [unit_x 2] [expr {[unit_y -1] - 2.5}] m3
+    drop P1 vss [unit_x 2] [expr {[unit_y -1] - 2.5}] m3
 }
 
 mim_array
@@ -363,8 +380,8 @@ proc reset_array {} {
     set hx [expr {(($nf - 1) * $dx + $l + 0.58 + 0.85) / 2}]
     set hr [expr {($w + 0.97 + 0.69) / 2}]
     set hy [expr {($m - 1) * $dy / 2 + $hr}]
-    set x0 [expr {[advance P [expr {2 * $hx + 4}]] + $hx + 2}]
-    set y0 [expr {$::channel_top + $::gap + $hy + 1.5}]
+    set x0 [expr {[advance P1 [expr {2 * $hx + 4}]] + $hx + 2}]
+    set y0 [expr {$::channel(P1) + $::gap + $hy + 1.5}]
 
     set yg [expr {$w / 2 + 0.32}]
     set reach [expr {$l / 2 + 0.145}]
@@ -420,15 +437,15 @@ proc reset_array {} {
     set ypz [expr {$y0 - ($m - 1) / 2.0 * $dy + 1.8}]
     vwire m2 $xl $ybot $ytop 0.6
     vwire m2 $xr $ypz $ytop 0.6
-    drop P s $xl $ybot
-    drop P pz $xr $ypz
+    drop P1 s $xl $ybot
+    drop P1 pz $xr $ypz
     set ylow [expr {$y0 - ($m - 1) / 2.0 * $dy - $yg}]
     vwire m3 $xgate $ylow [expr {$y0 + ($m - 1) / 2.0 * $dy + $yg}] 0.42
-    drop P vgf $xgate $ylow m3
+    drop P1 vgf $xgate $ylow m3
     set xin [expr {$x0 + 10.145}]
     vwire m2 $xin [expr {$y0 + 0.61}] [expr {$y0 - 0.31}] 0.42
     via 2 $xin [expr {$y0 - 0.1}]
-    drop P in $xin [expr {$y0 - 0.1}] m3
+    drop P1 in $xin [expr {$y0 - 0.1}] m3
 }
 
 reset_array
@@ -446,9 +463,9 @@ proc chain {side model w l n rows gate a b body} {
     set dy [expr {$fh + 0.21}]
     set hx [expr {$nf * $dx / 2 + 0.57}]
     set hy [expr {(($rows - 1) * $dy + $fh + 0.69) / 2}]
-    set dir [expr {$side eq "N" ? 1 : -1}]
+    set dir [facing $side]
     set x0 [expr {[advance $side [expr {2 * $hx + 4.0}]] + $hx + 3.0}]
-    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set y0 [origin $side $hy]
     set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
     place sky130_fd_pr__$model $x0 $y0 [dict merge [list w $w l $l nf $nf m $rows] $ring]
 
@@ -506,9 +523,9 @@ proc resistor {side width l nx a b} {
     set dx [expr {$width + 0.48}]
     set hx [expr {(($nx - 1) * $dx + $width + 1.13) / 2}]
     set hy [expr {$l / 2 + 2.645}]
-    set dir [expr {$side eq "N" ? 1 : -1}]
+    set dir [facing $side]
     set x0 [expr {[advance $side [expr {2 * $hx + 5.0}]] + $hx + 3.0}]
-    set y0 [expr {$side eq "N" ? -$::gap - $hy - 0.5 : $::channel_top + $::gap + $hy + 0.5}]
+    set y0 [origin $side $hy]
     set ring [expr {$dir > 0 ? {viagt 100} : {viagb 100}}]
     place sky130_fd_pr__res_high_po_$model $x0 $y0 [dict merge [list w $width l $l nx $nx] $ring]
 
@@ -539,9 +556,9 @@ proc resistor {side width l nx a b} {
 proc filter_cap {side a top bottom} {
     set a [expr {double($a)}]
     set h [expr {$a / 2 + 0.93}]
-    set dir [expr {$side eq "N" ? 1 : -1}]
+    set dir [facing $side]
     set x0 [expr {[advance $side [expr {2 * $h + 1.0}]] + $h + 0.5}]
-    set y0 [expr {$side eq "N" ? -$::gap - $a / 2 - 3.0 : $::channel_top + $::gap + $a / 2 + 3.0}]
+    set y0 [origin $side [expr {$a / 2 + 2.5}]]
     place sky130_fd_pr__cap_mim_m3_1 $x0 $y0 [list w $a l $a]
     set xt [expr {$x0 - $a / 4}]
     set yv [expr {$y0 + $dir * ($a / 2 + 2.0)}]
@@ -552,76 +569,81 @@ proc filter_cap {side a top bottom} {
     drop $side $bottom $xb [expr {$y0 + $dir * ($a / 2 + 0.1)}] m3
 }
 
-# ROW N: NMOS, RESISTORS AND FILTER CAPACITORS
-mos N nfet_01v8 5 2 4 ib ib vss vss
-mos N nfet_01v8 4 2 1 vbp1 ib vss vss
-mos N nfet_01v8 4 2 1 vbp2 ib vss vss
-mos N nfet_01v8 4 2 1 vgf ib vss vss
-mos N nfet_01v8 16 4 1 vbn1r vbn1r snr vss
-resistor N 1.41 35.4 1 vss snr
-mos N nfet_01v8 0.42 8 1 vbn2r vbn2r vss vss
-chain N nfet_01v8 0.42 19 20 4 vdd vbp1 vbp1f vss
-mos N nfet_01v8 8.105 4 38 fold vbn1 sn vss
-resistor N 5.73 7.46 1 vss sn
-mos N nfet_01v8 10 1 8 vo vbn2 fold vss
-resistor N 0.35 35.57 7 vgf vgr
-mos N nfet_01v8 0.5 0.15 1 tp_enb tp_en vss vss
-mos N nfet_01v8 2 0.15 1 plate tp_en vtp vss
+# ROW N1: NMOS
+mos N1 nfet_01v8 5 2 4 ib ib vss vss
+mos N1 nfet_01v8 4 2 1 vbp1 ib vss vss
+mos N1 nfet_01v8 4 2 1 vbp2 ib vss vss
+mos N1 nfet_01v8 4 2 1 vgf ib vss vss
+mos N1 nfet_01v8 16 4 1 vbn1r vbn1r snr vss
+mos N1 nfet_01v8 0.42 8 1 vbn2r vbn2r vss vss
+chain N1 nfet_01v8 0.42 19 20 4 vdd vbp1 vbp1f vss
+mos N1 nfet_01v8 8.105 4 38 fold vbn1 sn vss
+mos N1 nfet_01v8 10 1 8 vo vbn2 fold vss
+mos N1 nfet_01v8 0.5 0.15 1 tp_enb tp_en vss vss
+mos N1 nfet_01v8 2 0.15 1 plate tp_en vtp vss
+
+# ROW P2: PMOS
+mos P2 pfet_01v8_lvt 10 0.5 8 vss vo s s
+mos P2 pfet_01v8 2 1 40 s vbp1f vdd vdd
+mos P2 pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
+mos P2 pfet_01v8 3 6 1 vbp2 vbp2 vdd vdd
+mos P2 pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
+mos P2 pfet_01v8 2 1 1 vbn2r vbp1f vdd vdd
+chain P2 pfet_01v8_lvt 0.42 20 32 4 vss vbn1r vbn1 vdd
+chain P2 pfet_01v8_lvt 0.42 20 20 4 vss vbn2r vbn2 vdd
+mos P2 pfet_01v8 5 0.5 8 vo vbp2 casp vdd
+mos P2 pfet_01v8 2 1 12 casp vbp1f vdd vdd
+mos P2 pfet_01v8 5 0.25 2 vgr vgr vdd vdd
+mos P2 pfet_01v8 1 0.15 1 tp_enb tp_en vdd vdd
+mos P2 pfet_01v8 4 0.15 1 plate tp_enb vtp vdd
+mos P2 pfet_01v8 4 0.15 1 plate tp_en vdd vdd
+
+# ROW N2: RESISTORS AND FILTER CAPACITORS
+resistor N2 1.41 35.4 1 vss snr
+resistor N2 5.73 7.46 1 vss sn
+resistor N2 0.35 35.57 7 vgf vgr
 foreach {a top bottom} {28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd
         22.36 vbn1 vss 22.36 vbn1 vss 29.98 vbp1f vdd 29.98 vbp1f vdd
         28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss
         28.28 vbn2 vdd 28.28 vbn2 vdd 30 vbn2 vss 27.4 vo vss} {
-    filter_cap N $a $top $bottom
+    filter_cap N2 $a $top $bottom
 }
-
-# ROW P: PMOS
-mos P pfet_01v8_lvt 10 0.5 8 vss vo s s
-mos P pfet_01v8 2 1 40 s vbp1f vdd vdd
-mos P pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
-mos P pfet_01v8 3 6 1 vbp2 vbp2 vdd vdd
-mos P pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
-mos P pfet_01v8 2 1 1 vbn2r vbp1f vdd vdd
-chain P pfet_01v8_lvt 0.42 20 32 4 vss vbn1r vbn1 vdd
-chain P pfet_01v8_lvt 0.42 20 20 4 vss vbn2r vbn2 vdd
-mos P pfet_01v8 5 0.5 8 vo vbp2 casp vdd
-mos P pfet_01v8 2 1 12 casp vbp1f vdd vdd
-mos P pfet_01v8 5 0.25 2 vgr vgr vdd vdd
-mos P pfet_01v8 1 0.15 1 tp_enb tp_en vdd vdd
-mos P pfet_01v8 4 0.15 1 plate tp_enb vtp vdd
-mos P pfet_01v8 4 0.15 1 plate tp_en vdd vdd
 
 # TRACKS
 # Each track runs from its drops to the left end, where the ports are
-# labelled and the two halves of a shared net are joined.
+# labelled and the tracks of one net are joined by an m3 strap.
 set ports {in ing pz vo vtp tp_en ib vdd vss}
-set xjoin -40.0
-foreach net $tracks(N) {
-    if {![info exists used(N,$net)] || ![info exists used(P,$net)]} continue
-    foreach side {N P} { lappend used($side,$net) $xjoin }
+set rows {N2 P2 N1 P1}
+set xjoin -60.0
+foreach net [lsort -unique [concat $tracks(N2) $tracks(P2) $tracks(N1) $tracks(P1)]] {
+    set sides [lmap side $rows { expr {[info exists used($side,$net)] ? $side : [continue]} }]
+    if {[llength $sides] < 2} continue
     set jw [expr {$net in $supplies ? 2.0 : 0.42}]
-    vwire m3 [expr {$xjoin + $jw / 2 - 0.21}] [expr {[track N $net] - $track_width(N,$net) / 2}] \
-        [expr {[track P $net] + $track_width(P,$net) / 2}] $jw
-    foreach side {N P} {
+    set low [lindex $sides 0]; set high [lindex $sides end]
+    vwire m3 [expr {$xjoin + $jw / 2 - 0.21}] [expr {[track $low $net] - $track_width($low,$net) / 2}] \
+        [expr {[track $high $net] + $track_width($high,$net) / 2}] $jw
+    foreach side $sides {
+        lappend used($side,$net) $xjoin
         set h [expr {max($track_width($side,$net) / 2 - 0.15, 0.14)}]
         rect via2 [expr {$xjoin - 0.14}] [expr {[track $side $net] - $h}] \
             [expr {$xjoin + $jw - 0.28}] [expr {[track $side $net] + $h}]
     }
     set xjoin [expr {$xjoin + $jw + 0.4}]
 }
-foreach side {N P} {
+foreach side $rows {
     foreach net $tracks($side) {
         if {![info exists used($side,$net)]} continue
         set xs [lsort -real $used($side,$net)]
-        set x1 [expr {$net in $ports ? -45.0 : [lindex $xs 0] - 0.3}]
+        set x1 [expr {$net in $ports ? -65.0 : [lindex $xs 0] - 0.3}]
         hwire m2 $x1 [expr {[lindex $xs end] + 0.3}] [track $side $net] $track_width($side,$net)
     }
 }
 
 # PORT LABELS
-foreach net {in ing pz vo vtp tp_en ib vdd vss} {
-    set side [expr {[info exists used(N,$net)] ? "N" : "P"}]
+foreach net $ports {
+    set side [lindex [lmap side $rows { expr {[info exists used($side,$net)] ? $side : [continue]} }] 0]
     set y [track $side $net]
-    box values -44.5um [grid [expr {$y - 0.2}]]um -44.0um [grid [expr {$y + 0.2}]]um
+    box values -64.5um [grid [expr {$y - 0.2}]]um -64.0um [grid [expr {$y + 0.2}]]um
     label $net c m2
 }
 
