@@ -386,6 +386,16 @@ def test_copy_ratio_is_counted_from_the_netlist():
     assert len(result["units"]) == 4
 
 
+def test_copy_ratio_reads_an_extracted_netlist_with_drain_and_source_either_way():
+    # Magic writes a MOS's drain and source in either order, and its own names.
+    copies = [unit(f"{index}", "pz") for index in range(20)] + [unit(f"{index + 20}", "s", source="pz") for index in range(20)]
+    swapped = csa_text([unit("99", "s", source="in")] + copies)
+    result = noise.reset_copies(swapped)
+    assert result["ratio"] == 40
+    assert result["units"][0]["drain"] == "in" and result["units"][0]["source"] == "s"
+    assert {device["source"] for device in result["copies"]} == {"s"}
+
+
 def test_copy_ratio_refuses_a_netlist_without_copies_or_with_two_candidates():
     with pytest.raises(noise.NetlistError, match="0 sets"):
         noise.reset_copies(csa_text([unit("MF", "in"), unit("MPZ", "pz", width=2)]))

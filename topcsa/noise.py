@@ -109,20 +109,33 @@ def mos_devices(lines):
 def reset_copies(netlist_text, cell="csa"):
     """Mf's units, their copies and the copy ratio N, from the CSA's netlist.
 
-    Mf is the MOS with its drain at in whose gate and source other MOS of its own model and size share. Those
-    others are the PZ copies, and N is their count over Mf's.
+    Mf is the MOS with a terminal at in whose gate and other terminal (its source, s) other MOS of its own model and
+    size share. Those others are the PZ copies, and N is their count over Mf's. An extracted netlist may give a MOS's
+    drain and source in either order, so each device is read with its terminal at in (or at s) as its drain.
     """
     devices = mos_devices(subcircuit(netlist_text, cell))
 
-    def kind(device):
-        return device["gate"], device["source"], device["model"].lower(), device["w"], device["l"], device["nf"]
+    def size(device):
+        return device["gate"], device["model"].lower(), device["w"], device["l"], device["nf"]
 
-    at_input = {kind(device) for device in devices if device["drain"] == "in" and device["gate"] not in ("in", "ing")}
+    def oriented(device, source):
+        """The device with source as its source, or None if neither terminal is there."""
+        if device["source"] == source:
+            return device
+        if device["drain"] == source:
+            return device | {"drain": device["source"], "source": device["drain"]}
+        return None
+
     groups = []
-    for group in at_input:
-        units = [device for device in devices if kind(device) == group and device["drain"] == "in"]
-        copies = [device for device in devices if kind(device) == group and device["drain"] != "in"]
-        if copies:
+    for candidate in devices:
+        if candidate["gate"] in ("in", "ing") or "in" not in (candidate["drain"], candidate["source"]):
+            continue
+        source = candidate["source"] if candidate["drain"] == "in" else candidate["drain"]
+        members = [oriented(device, source) for device in devices if size(device) == size(candidate)]
+        members = [device for device in members if device is not None]
+        units = [device for device in members if device["drain"] == "in"]
+        copies = [device for device in members if device["drain"] != "in"]
+        if copies and (size(candidate), source) not in [(size(group[0][0]), group[0][0]["source"]) for group in groups]:
             groups.append((units, copies))
     if len(groups) != 1:
         raise NetlistError(f"{len(groups)} sets of devices at in with copies elsewhere; the reset device Mf must be exactly one")
