@@ -36,12 +36,12 @@ doc/plots/csa_layout.png: build/layout/csa.gds layout/plot.py
 
 # TESTS AND SIGN-OFF
 # signoff's verdict is the last line that this target prints.
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff: netlist
+signoff: netlist layout
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

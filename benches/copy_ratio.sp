@@ -12,7 +12,6 @@ rib vbias ib 10Meg
 cdet in 0 5p
 ileak in 0 1n
 cwin in 0 200f
-cwvo vo 0 100f
 
 * PZ NODE AT THE REST LEVEL OF vg1
 vpz pz 0 {vdd/2}

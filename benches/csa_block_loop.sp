@@ -13,7 +13,6 @@ rib vbias ib 10Meg
 cdet in 0 {cdet}
 ileak in 0 1n
 cwin in 0 200f
-cwvo vo 0 100f
 
 * PZ NODE, TEST PINS
 vpz pz 0 0.9

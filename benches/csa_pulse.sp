@@ -14,7 +14,6 @@ cdet in 0 5p
 ileak in 0 1n
 idet in 0 dc 0 pulse(0 {qdet / 6n} 5u 1n 1n 5n 1)
 cwin in 0 200f
-cwvo vo 0 100f
 
 * PZ NODE HELD AT 0.9 V, ITS CURRENT INTEGRATED
 vpz pz 0 0.9

@@ -13,7 +13,6 @@ xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib_ota2 vdd vss biquad
 xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
 xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
-cwvo vo vss 100f
 cwpz pz vss 300f
 
 * STEP INTO PZ

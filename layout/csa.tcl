@@ -60,23 +60,29 @@ proc place {device x y params} {
 # below it (N) and a row above it (P): N2, channel 2, P2, then N1, channel 1,
 # P1 upwards. A net used by several rows has a track in each, joined at the
 # left end.
-set tracks(N2) {vss vdd vbn1 vbn2 vbp1f vo vgf vgr snr sn}
-set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vo casp s vgr tp_en tp_enb plate vtp vss}
-set tracks(N1) {vss ib vbp1 vbp2 vgf vbn1r vbn2r snr sn fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
-set tracks(P1) {vdd fold ing vss vo s pz in plate vgf}
+set tracks(N2) {vss vdd vbn1 vgf vgr vbn2 vbp1f snr sn vo}
+set tracks(P2) {vdd vbp1 vbp2 vgr vbp1f vbn1r vbn2r vbn1 vbn2 vo casp s plate vtp tp_en tp_enb vss}
+set tracks(N1) {vss ib vbp1 vbp2 vgf vbn1r vbn2r snr sn fold vbn1 vbn2 vo vbp1f plate vtp tp_en tp_enb vdd}
+set tracks(P1) {vdd fold vo s pz plate vgf vss in ing}
 set gap 3.0
 
 # The supplies carry the CSA's 433 uA, so their tracks are 3 um wide.
 set supplies {vdd vss}
+
+# The input carries 1 fC in 5 pF, so its track lies between vss and ing (the same node in the channel), spaced from
+# both, and away from the plate, pz and vo tracks that would add to Ctest and Cf. The reset's gate lines vgf and vgr
+# are spaced too, and the test-pulse enables run beside the supplies, away from the plate, vo and vgr.
+set quiet {vss in vgf vgr}
 set y 0.5
 foreach {side space} {N2 0 P2 0 N1 38.0 P1 0} {
     set y [expr {$y + $space}]
     if {$side in {N2 N1}} { set channel($side) $y }
     foreach net $tracks($side) {
         set tw [expr {$net in $supplies ? 3.0 : 0.5}]
+        set space [expr {$net in $quiet ? 2.0 : 0.5}]
         set track($side,$net) [expr {$y + $tw / 2}]
         set track_width($side,$net) $tw
-        set y [expr {$y + $tw + 0.5}]
+        set y [expr {$y + $tw + $space}]
     }
     if {$side in {P2 P1}} { set channel($side) $y }
 }

@@ -18,7 +18,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# A flat strip: keep the width and follow the layout's aspect ratio.
+# Keep the width and follow the layout's aspect ratio.
 box = view.active_cellview().cell.dbbox()
 width = 1600
 height = max(200, int(width * box.height() / box.width()))

@@ -21,9 +21,9 @@ xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
 xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 
 * WIRE LOADS
-* Estimates for the routes between blocks, until the channel is drawn.
+* Estimates for the routes from the pad to in and from the CSA to the PZ stage, which are not drawn yet. vo lies
+* inside the drawn CSA, whose extracted netlist carries its wiring.
 cwin in vss 200f
-cwvo vo vss 100f
 cwpz pz vss 300f
 
 .ends topcsa
