@@ -19,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Via from m$level to the metal above, centred on x y, with pads on both metals.
-set cut {0 {mcon 0.17 li m1} 1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.32 m3 m4} 4 {via4 1.18 m4 m5}}
+set cut {1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.32 m3 m4} 4 {via4 1.18 m4 m5}}
 proc via {level x y} {
     lassign [dict get $::cut $level] type size lower upper
     set h [expr {$size / 2}]
@@ -59,30 +59,29 @@ proc place {device x y params} {
 # Two bands, each a channel of horizontal m2 tracks (one a net) between a row
 # below it (N) and a row above it (P): N2, channel 2, P2, then N1, channel 1,
 # P1 upwards. A net used by several rows has a track in each, joined at the
-# left end.
-set tracks(N2) {vss vdd vbn1 vgf vgr vbn2 vbp1f snr sn vo}
-set tracks(P2) {vdd vbp1 vbp2 vgr vbp1f vbn1r vbn2r vbn1 vbn2 vo casp s plate vtp tp_en tp_enb vss}
-set tracks(N1) {vss ib vbp1 vbp2 vgf vbn1r vbn2r snr sn fold vbn1 vbn2 vo vbp1f plate vtp tp_en tp_enb vdd}
-set tracks(P1) {vdd fold vo s pz plate vgf vss in ing}
+# left end. A supply track keeps the filtered bias lines (vbn1, vbn2, vbp1f)
+# apart from vo, fold and s: 33 fF from vo to vbp1f turned the loop's phase
+# round at 300 Hz at ff_hot. The test-pulse enables run beside vss and vtp,
+# away from the plate, vo and the reset gate lines.
+set tracks(N2) {vss vbn1 vbn2 vbp1f vdd vo vgf vgr snr sn}
+set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vss vgr vo casp s tp_en tp_enb vtp plate}
+set tracks(N1) {vss tp_en tp_enb sn fold vo vtp plate vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr}
+set tracks(P1) {fold vdd ing vss in vo s pz plate vgf}
 set gap 3.0
 
-# The supplies carry the CSA's 433 uA, so their tracks are 3 um wide.
+# The supplies carry the CSA's 433 uA, so their tracks are 3 um wide. The
+# input lies between vss and a wide space, to keep the test plate, pz and vo
+# off it. The space between the channels holds rows P2 and N1.
 set supplies {vdd vss}
-
-# The input carries 1 fC in 5 pF, so its track lies between vss and ing (the same node in the channel), spaced from
-# both, and away from the plate, pz and vo tracks that would add to Ctest and Cf. The reset's gate lines vgf and vgr
-# are spaced too, and the test-pulse enables run beside the supplies, away from the plate, vo and vgr.
-set quiet {vss in vgf vgr}
 set y 0.5
 foreach {side space} {N2 0 P2 0 N1 38.0 P1 0} {
     set y [expr {$y + $space}]
     if {$side in {N2 N1}} { set channel($side) $y }
     foreach net $tracks($side) {
         set tw [expr {$net in $supplies ? 3.0 : 0.5}]
-        set space [expr {$net in $quiet ? 2.0 : 0.5}]
         set track($side,$net) [expr {$y + $tw / 2}]
         set track_width($side,$net) $tw
-        set y [expr {$y + $tw + $space}]
+        set y [expr {$y + $tw + ($net eq "in" ? 3.0 : 0.5)}]
     }
     if {$side in {P2 P1}} { set channel($side) $y }
 }
