@@ -59,14 +59,18 @@ proc place {device x y params} {
 # Two bands, each a channel of horizontal m2 tracks (one a net) between a row
 # below it (N) and a row above it (P): N2, channel 2, P2, then N1, channel 1,
 # P1 upwards. A net used by several rows has a track in each, joined at the
-# left end.
-set tracks(N2) {vss vdd vbn1 vbn2 vbp1f vo vgf vgr snr sn}
-set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vo casp s vgr tp_en tp_enb plate vtp vss}
-set tracks(N1) {vss ib vbp1 vbp2 vgf vbn1r vbn2r snr sn fold vbn1 vbn2 vo tp_en tp_enb plate vtp vdd vbp1f}
-set tracks(P1) {vdd fold ing vss vo s pz in plate vgf}
+# left end. A supply track keeps the filtered bias lines (vbn1, vbn2, vbp1f)
+# apart from vo, fold and s: 33 fF from vo to vbp1f turned the loop's phase
+# round at 300 Hz at ff_hot.
+set tracks(N2) {vss vbn1 vbn2 vbp1f vdd vo vgf vgr snr sn}
+set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vss vo casp s vgr tp_en tp_enb plate vtp}
+set tracks(N1) {vss sn fold vo tp_en tp_enb plate vtp vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr}
+set tracks(P1) {fold vdd ing vss in vo s pz plate vgf}
 set gap 3.0
 
-# The supplies carry the CSA's 433 uA, so their tracks are 3 um wide.
+# The supplies carry the CSA's 433 uA, so their tracks are 3 um wide. The
+# input lies between vss and a wide space, to keep the test plate, pz and vo
+# off it. The space between the channels holds rows P2 and N1.
 set supplies {vdd vss}
 set y 0.5
 foreach {side space} {N2 0 P2 0 N1 38.0 P1 0} {
@@ -76,7 +80,7 @@ foreach {side space} {N2 0 P2 0 N1 38.0 P1 0} {
         set tw [expr {$net in $supplies ? 3.0 : 0.5}]
         set track($side,$net) [expr {$y + $tw / 2}]
         set track_width($side,$net) $tw
-        set y [expr {$y + $tw + 0.5}]
+        set y [expr {$y + $tw + ($net eq "in" ? 3.0 : 0.5)}]
     }
     if {$side in {P2 P1}} { set channel($side) $y }
 }
