@@ -19,7 +19,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # Via from m$level to the metal above, centred on x y, with pads on both metals.
-set cut {0 {mcon 0.17 li m1} 1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.32 m3 m4} 4 {via4 1.18 m4 m5}}
+set cut {1 {via1 0.26 m1 m2} 2 {via2 0.28 m2 m3} 3 {via3 0.32 m3 m4} 4 {via4 1.18 m4 m5}}
 proc via {level x y} {
     lassign [dict get $::cut $level] type size lower upper
     set h [expr {$size / 2}]

@@ -20,7 +20,7 @@ view.zoom_fit()
 
 # A flat strip: keep the width and follow the layout's aspect ratio.
 box = view.active_cellview().cell.dbbox()
-width = 1600
+width = 1200
 height = max(200, int(width * box.height() / box.width()))
 view.save_image(png, width, height)
 print(f"wrote {png} ({width} x {height})")
