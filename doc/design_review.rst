@@ -74,10 +74,11 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
        schematics, so benches written from the plan would print schematic figures into enc and csa_pm. Wiring at
        the folding node of a millimetre-wide input device can take several degrees off the margin.
      - high
-     - Once the CSA is drawn, its extracted netlist replaces the schematic in the channel (layout key with
-       parasitics = "c") for the noise and csa_loop benches at every corner. Until then enc and csa_pm stay on the
-       pending list, and their figures are labelled as schematic figures.
-     - Not built yet: the drawn CSA. Listed in signoff/pending.
+     - The CSA is drawn by layout/csa.tcl. Its extracted netlist replaces the schematic in every channel bench
+       (layout key with parasitics = "c" in signoff/topcsa.toml), and signoff/csa.toml holds DRC, LVS and the
+       extracted block's loop margin at every corner.
+     - Rows enc and csa_pm of signoff/topcsa.toml on the extracted CSA, and row csa_pm of signoff/csa.toml with its
+       DRC and LVS.
    * - S2
      - Signed errors pass a row that has only a maximum. A model 10% low, or a baseline 50 mV low, would print a
        negative figure and pass rows of 2% and 20 mV.
