@@ -108,11 +108,12 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
        peak at ff_hot.
      - high
      - vgf is a replica of the input device less a resistor drop, so s rests near vdd - 0.45 V, and Cf of 10 units
-       halves vo's swing. Every margin is positive at the four corners and the crossings. vo still rests between
+       halves vo's swing. Every margin is positive at the four corners and at four of the six crossings. The two
+       passive crossings miss, because the resistor that sets vgf follows the res corner. vo still rests between
        0.53 and 1.17 V, because s sits one follower Vsg above it. Three attempts are recorded in
-       doc/attempts/vo_rest_level.md, and the point stays open.
+       doc/attempts/vo_rest_level.md, and the point stays open in signoff/pending.
      - The block bench csa_headroom, which prints every CSA device's saturation margin at rest and at the 100 fC
-       peak, and the row inl.
+       peak, at the crossings in ``make crossings`` (doc/crossings.md), and the row inl.
    * - R13
      - The kit gives a subthreshold MOS less than its 2qI of white drain noise, so Mf and its copies read low.
      - high

@@ -95,5 +95,6 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 - tp_en ran beside vgr (31 fF) and vo (26 fF), and tp_enb beside plate (60 fF). The enables now run beside vss and vtp, with 7.6 fF or less to any signal node.
 - Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
 - Raising tp_en with vtp at rest moves the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. Moving the enables away from the plate, vo and vgr took it only from 9.8 mV, and its path is not found yet. It acts only when the test pulse is enabled.
-- The extracted input adds capacitance, so the ENC at tt reads 183.7 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
+- The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
+- The input's wiring adds about 4% to Ctest, so the test-charge gain at the mid codes reads 10.17 to 10.40 mV/fC over the corners, and at ff_hot the gain search ends at code 0 with 10.28 mV/fC at 27 C. The gain codes have little room left at that corner.
 - Magic writes a MOS's drain and source in either order, so the noise bench counted 20 of the 40 PZ copies. The bench now reads each device with its terminal at in, or at s, as its drain.
