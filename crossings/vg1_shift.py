@@ -35,9 +35,7 @@ def main():
     except measure.MeasureError as error:
         print(f"error: vg1_shift: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("vg1_shift", values)
 
 
 if __name__ == "__main__":

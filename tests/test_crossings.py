@@ -60,3 +60,41 @@ def test_a_range_is_read_but_left_out_and_a_broken_range_fails():
     assert values == {"vo_rest": 0.66}
     with pytest.raises(run.CrossingError, match="not a figure"):
         run.parse("csa_headroom sf_27: vds=0.19..x\n", "csa_headroom", "sf_27")
+
+
+# VG1 SHIFT
+
+SHIFT_SPEC = importlib.util.spec_from_file_location("vg1_shift", Path(__file__).resolve().parent.parent / "crossings" / "vg1_shift.py")
+shift = importlib.util.module_from_spec(SHIFT_SPEC)
+SHIFT_SPEC.loader.exec_module(shift)
+
+
+def shift_waveforms(folder, depths):
+    import numpy as np
+    time = np.arange(0, 40e-6, 10e-9)
+    for shift_mv, depth in zip((-50, 0, 50), depths):
+        x = np.clip((time - 2e-6) / 0.33e-6, 0, None)
+        pulse = 0.9 * (x / 3) ** 3 * np.exp(3 - x)
+        dip = np.clip(time - 14e-6, 0, None)
+        out = 0.3 + pulse - depth * 0.9 * (dip / 4e-6) * np.exp(1 - dip / 4e-6)
+        mark = (time >= 2e-6).astype(float)
+        pz = np.full_like(time, 0.9 + shift_mv * 1e-3)
+        rows = np.column_stack([time, out, mark, pz])
+        (folder / f"vg1_shift_{shift_mv}").write_text("time v(out) v(mark) v(pz)\n" + "\n".join(" ".join(f"{v:.10e}" for v in row) for row in rows) + "\n")
+
+
+def test_vg1_shift_reads_each_run(tmp_path):
+    shift_waveforms(tmp_path, (0.002, 0.0, 0.01))
+    values = shift.figures(tmp_path)
+    assert values["undershoot_minus50_pct"] == pytest.approx(0.2, rel=0.02)
+    assert values["undershoot_zero_pct"] == 0
+    assert values["undershoot_plus50_pct"] == pytest.approx(1.0, rel=0.02)
+    assert values["pz_minus50_mv"] == pytest.approx(850) and values["pz_plus50_mv"] == pytest.approx(950)
+    assert values["peak_zero_mv"] == pytest.approx(900, rel=1e-3)
+
+
+def test_vg1_shift_missing_run_fails(tmp_path):
+    shift_waveforms(tmp_path, (0.0, 0.0, 0.0))
+    (tmp_path / "vg1_shift_50").unlink()
+    with pytest.raises(shift.measure.MeasureError):
+        shift.figures(tmp_path)
