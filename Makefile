@@ -63,7 +63,7 @@ trim-sweep: netlist
 	signoff sim signoff/topcsa.toml trim_sweep --corner $(CORNER)
 
 # 100 fixed mismatch seeds of the PZ copy ratio at tt, summarized in doc/copy_ratio.md
-COPY_RATIO_RUN := signoff sim signoff/topcsa.toml copy_ratio --corner tt --samples 100
+COPY_RATIO_RUN := signoff sim signoff/topcsa.toml copy_ratio --corner tt --samples 100 --schematic
 
 copy-ratio: netlist
 	$(COPY_RATIO_RUN)

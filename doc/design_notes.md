@@ -56,7 +56,7 @@ These figures come from the benches named, run as `signoff sim signoff/topcsa.to
 - The first cut's 100 fC gain sat 7 to 8% high and its undershoot came late, because Cpz hung on vo. The current into pz is N times the current through Cf and Mf, so every movement of the input adds N C_in v_in of charge at pz. With 10 pF of Cpz on vo the one-stage CSA needs an input offset of about Cpz |dvo/dt| / gm1 to carry the Cpz current while vo resets, and at 100 fC the reset is fast enough to make that offset large. The input sat 509 uV high for about 2 us at 5 pF (csa_reset, first cut), and the charge parked on the input came back as undershoot. Parking 0.5 mV on 7.8 pF explains about 4 of the 7 to 8%, and the rest was not traced. Cpz now hangs on s, the node of a source follower on vo, and the input moves 76 uV (csa_reset).
 - Without Cpz on vo the CSA loop had 38.7 degrees at 0 pF, since Cpz had been its compensation. A 1.5 pF MIM on vo restores 59.8 degrees or more (csa_loop, every corner).
 - The follower's gain is 0.957, not the 0.98 first assumed, so 408 Cpz units left the pole-zero cancellation 2% short. Cpz is 419 units, 40 Cf / 0.957.
-- Mf of W 1 um, L 16 um lvt gave the copy ratio a sigma of 5.35% (review R11). Mf and its 40 copies are regular-Vt units of W 6 um, L 20 um, in one well tied to s, and 100 seeds give a sigma of 0.91% (`make copy-ratio`, doc/copy_ratio.md).
+- Mf of W 1 um, L 16 um lvt gave the copy ratio a sigma of 5.35% (review R11). Mf and its 40 copies are regular-Vt units of W 6 um, L 20 um, in one well tied to s, and 100 seeds give a sigma of 1.03% on the schematic (`make copy-ratio`, doc/copy_ratio.md). The first run, before the cascode and filter capacitor changes, gave 0.91%.
 - With the degenerated sink, the channel's operating point failed by gmin and source stepping when the sink reference ran 6 uA through 32.6 kohm. The reference is now 24 uA.
 - NMOS triode filter units with their gates at vdd measured 1.2 Mohm at ff_hot and 2.6 Gohm at ss_cold (scratch), so the filter corners spread over three decades. The vbn1 and vbn2 filters use lvt PMOS units with their gates at vss.
 - Doubling the W 1 um units of the vbp1 filter did not lower its noise, because their own gate capacitance made the chain a distributed line. Narrower units of higher resistance did.
