@@ -5,9 +5,11 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+MODEL := build/model/topcsa.osdi
 
-all: netlist
+.PHONY: all model netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+
+all: netlist model
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)
@@ -19,6 +21,13 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 
 build/xschem:
 	mkdir -p $@
+
+# MODEL
+model: $(MODEL)
+
+$(MODEL): model/topcsa.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -36,12 +45,12 @@ doc/plots/csa_layout.png: build/layout/csa.gds layout/plot.py
 
 # TESTS AND SIGN-OFF
 # signoff's verdict is the last line that this target prints.
-test: netlist layout pytest signoff
+test: netlist model layout pytest signoff
 
 pytest:
 	python3 -m pytest -q
 
-signoff: netlist layout
+signoff: netlist model layout
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
