@@ -7,7 +7,7 @@ CORNER ?= tt
 
 MODEL := build/model/topcsa.osdi
 
-.PHONY: all model netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+.PHONY: all model netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings enc-cdet linearity-record clean
 
 all: netlist model
 
@@ -84,6 +84,26 @@ sizing:
 # RECORDS OUTSIDE CI
 crossings: netlist
 	python3 crossings/run.py
+
+# Model records. The worst corner for noise is ss_hot. The runs go first and the record is written after them
+# even when one fails, so that the failure is recorded.
+ENC_MODEL_RUN := signoff sim signoff/topcsa.toml model --corner tt,ss_hot --samples 0
+ENC_NOISE_RUN := signoff sim signoff/topcsa.toml noise --corner tt,ss_hot --samples 0
+
+enc-cdet: netlist model layout
+	-$(ENC_MODEL_RUN)
+	-$(ENC_NOISE_RUN)
+	python3 -m topcsa.records enc --corners tt,ss_hot --output doc/enc_cdet.md --plot doc/plots/enc_cdet.png \
+		--command "$(ENC_MODEL_RUN)" --command "$(ENC_NOISE_RUN)" --command "python3 -m topcsa.records enc --corners tt,ss_hot"
+
+LINEARITY_MODEL_RUN := signoff sim signoff/topcsa.toml model --corner tt --samples 0
+LINEARITY_RUN := signoff sim signoff/topcsa.toml linearity --corner tt --samples 0
+
+linearity-record: netlist model layout
+	-$(LINEARITY_MODEL_RUN)
+	-$(LINEARITY_RUN)
+	python3 -m topcsa.records linearity --corners tt --output doc/linearity.md \
+		--command "$(LINEARITY_MODEL_RUN)" --command "$(LINEARITY_RUN)" --command "python3 -m topcsa.records linearity --corners tt"
 
 clean:
 	rm -rf build

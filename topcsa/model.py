@@ -125,6 +125,9 @@ MODEL_DECK = """* topcsa model on the test bench
 .model channel_model topcsa_model
 + {card}
 nmodel in out vdd vss channel_model
+
+* NOISE INPUT
+inoise in vss dc 0 ac 1
 .end
 """
 
