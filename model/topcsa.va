@@ -6,7 +6,7 @@
 module topcsa_model(in, out, vdd, vss);
     inout in, out, vdd, vss;
     electrical in, out, vdd, vss;
-    electrical vo, state, pz_out, v1, pair1, pair2, v2, shaped, out_linear, series, flat, rise;
+    electrical vo, state, pz_out, v1, pair1, pair2, v2, shaped, out_linear, series, flat, pair_noise, buffer_noise;
 
     // TRIM CODES
     (* units="" *) parameter integer ptrim = 3 from [0:7];
@@ -56,9 +56,12 @@ module topcsa_model(in, out, vdd, vss);
     (* units="V^2" *) parameter real en_flicker = 0 from [0:inf);
     (* units="A" *) parameter real ileak = 1e-9 from [0:inf);
     (* units="A" *) parameter real ipar_other = 0 from [0:inf);
-    (* units="A^2/Hz" *) parameter real ish_white = 0 from [0:inf);
-    (* units="A^2" *) parameter real ish_flicker = 0 from [0:inf);
-    (* units="A^2/Hz^3" *) parameter real ish_rise = 0 from [0:inf);
+    (* units="A^2/Hz" *) parameter real ipz_white = 0 from [0:inf);
+    (* units="A^2" *) parameter real ipz_flicker = 0 from [0:inf);
+    (* units="V^2/Hz" *) parameter real epair_white = 0 from [0:inf);
+    (* units="V^2" *) parameter real epair_flicker = 0 from [0:inf);
+    (* units="V^2/Hz" *) parameter real ebuffer_white = 0 from [0:inf);
+    (* units="V^2" *) parameter real ebuffer_flicker = 0 from [0:inf);
 
     real scale, gain_code, wu, w_pair, linear, bent, high, low, level;
 
@@ -94,21 +97,25 @@ module topcsa_model(in, out, vdd, vss);
         // stage's virtual ground.
         I(pz_out) <+ V(pz_out) / (r1 * scale) + ddt(c1 * V(pz_out)) + n_cap * ddt(cf * V(vo)) + n_res * (V(vo) - vin_rest) / rf;
         I(v1) <+ ddt(tau_pz_excess * V(v1)) + V(v1) - V(pz_out);
-        // The shaper's own noise, referred to a current at the same node.
+        // The shaper's noise: a current here, and a voltage at each later stage's input
         I(flat) <+ V(flat);
-        I(flat) <+ white_noise(ish_white, "shaper_white");
-        I(flat) <+ flicker_noise(ish_flicker, 1, "shaper_flicker");
-        I(rise) <+ V(rise);
-        I(rise) <+ white_noise(1, "shaper_rise");
-        I(pz_out) <+ V(flat) + ddt(sqrt(ish_rise) / (2 * `M_PI) * V(rise));
+        I(flat) <+ white_noise(ipz_white, "pz_white");
+        I(flat) <+ flicker_noise(ipz_flicker, 1, "pz_flicker");
+        I(pz_out) <+ V(flat);
 
         // BIQUAD
+        I(pair_noise) <+ V(pair_noise);
+        I(pair_noise) <+ white_noise(epair_white, "pair_white");
+        I(pair_noise) <+ flicker_noise(epair_flicker, 1, "pair_flicker");
         I(pair1) <+ ddt(V(pair1)) / w_pair - V(pair2);
-        I(pair2) <+ ddt(V(pair2)) / w_pair - (gain_pair * gain_code * V(v1) - V(pair1) - V(pair2) / q_pair);
+        I(pair2) <+ ddt(V(pair2)) / w_pair - (gain_pair * gain_code * (V(v1) + V(pair_noise)) - V(pair1) - V(pair2) / q_pair);
         I(v2) <+ ddt(tau_pair_excess * V(v2)) + V(v2) - V(pair1);
 
         // BUFFER AND OUTPUT POLE
-        I(shaped) <+ ddt(tau_out * scale * V(shaped)) + V(shaped) - gain_out * V(v2);
+        I(buffer_noise) <+ V(buffer_noise);
+        I(buffer_noise) <+ white_noise(ebuffer_white, "buffer_white");
+        I(buffer_noise) <+ flicker_noise(ebuffer_flicker, 1, "buffer_flicker");
+        I(shaped) <+ ddt(tau_out * scale * V(shaped)) + V(shaped) - gain_out * (V(v2) + V(buffer_noise));
         I(out_linear) <+ ddt(tau_out_excess * V(out_linear)) + V(out_linear) - V(shaped);
 
         // OUTPUT

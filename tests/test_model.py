@@ -16,7 +16,8 @@ VALUES = {
     "n_cap": 39.1, "n_res": 40.2, "r1": 102.7e3, "c1": 6.5e-12, "tau_pz_excess": 29e-9, "gain_pair": -1.25,
     "f_pair": 830e3, "q_pair": 0.63, "tau_pair_excess": 27e-9, "gain_out": 2.49, "tau_out": 264e-9,
     "tau_out_excess": 72e-9, "baseline": 0.3, "k2": 0.0, "k3": 0.0, "en_white": 0.0, "en_flicker": 0.0,
-    "ileak": 0.0, "ipar_other": 0.0, "ish_white": 0.0, "ish_flicker": 0.0, "ish_rise": 0.0,
+    "ileak": 0.0, "ipar_other": 0.0, "ipz_white": 0.0, "ipz_flicker": 0.0, "epair_white": 0.0, "epair_flicker": 0.0,
+    "ebuffer_white": 0.0, "ebuffer_flicker": 0.0,
 }
 
 
@@ -79,12 +80,38 @@ def test_csa_noise_fit_needs_three_capacitances():
         model.fit_csa_noise(FREQUENCY, spectra)
 
 
-def test_shaper_noise_fit_recovers_its_terms():
-    density = np.sqrt(4e-25 + 3e-20 / FREQUENCY + 6e-36 * FREQUENCY ** 2)
-    fitted = model.fit_shaper_noise(FREQUENCY, density)
-    assert fitted["ish_white"] == pytest.approx(4e-25, rel=1e-3)
-    assert fitted["ish_flicker"] == pytest.approx(3e-20, rel=1e-3)
-    assert fitted["ish_rise"] == pytest.approx(6e-36, rel=1e-3)
+STAGE = {"r1": 102.7e3, "c1": 6.5e-12, "tau_pz_excess": 29e-9, "gain_pair": -1.25, "f_pair": 830e3, "q_pair": 0.63,
+         "tau_pair_excess": 27e-9, "gain_out": 2.49, "tau_out": 264e-9, "tau_out_excess": 72e-9}
+
+
+def test_shaper_transfers_follow_the_stages():
+    transfers = model.shaper_transfers(STAGE, np.array([10.0]))
+    assert transfers["buffer"][0] == pytest.approx(2.49 ** 2, rel=1e-6)
+    assert transfers["pair"][0] == pytest.approx((1.25 * 2.49) ** 2, rel=1e-6)
+    assert transfers["pz"][0] == pytest.approx((102.7e3 * 1.25 * 2.49) ** 2, rel=1e-4)
+
+
+def test_shaper_noise_fit_recovers_its_sources():
+    transfers = model.shaper_transfers(STAGE, FREQUENCY)
+    terms = {"ipz_white": 1.3e-25, "ipz_flicker": 1e-21, "epair_white": 1.5e-15, "epair_flicker": 0.0,
+             "ebuffer_white": 2e-15, "ebuffer_flicker": 3e-12}
+    power = sum(terms[f"{unit}_white"] * transfers[source] + terms[f"{unit}_flicker"] * transfers[source] / FREQUENCY
+                for source, unit in (("pz", "ipz"), ("pair", "epair"), ("buffer", "ebuffer")))
+    fitted = model.fit_shaper_noise(FREQUENCY, np.sqrt(power), transfers)
+    for name, value in terms.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3, abs=1e-30)
+
+
+def test_weighted_csa_noise_fit_and_its_weights():
+    spectra = csa_spectra(2 * ELECTRON * 2.2e-9, (1.7e-9) ** 2, 1e-15, 3.6e-12)
+    weight = model.shaper_transfers(STAGE, FREQUENCY)["pz"] * np.gradient(FREQUENCY)
+    fitted = model.fit_csa_noise(FREQUENCY, spectra, weight)
+    assert fitted["c0"] == pytest.approx(3.6e-12, rel=0.01)
+    assert fitted["en_white"] == pytest.approx((1.7e-9) ** 2, rel=0.02)
+    with pytest.raises(model.ModelError, match="weights"):
+        model.fit_csa_noise(FREQUENCY, spectra, weight[:-1])
+    with pytest.raises(model.ModelError, match="weights"):
+        model.fit_csa_noise(FREQUENCY, spectra, -weight)
 
 
 def test_bend_fit_recovers_its_coefficients():
@@ -220,6 +247,12 @@ def test_compiled_model_noise_follows_its_sources(tmp_path):
     expected = math.sqrt(white) * np.abs(1 / VALUES["rf"] + 2j * math.pi * frequency * (VALUES["cf"] + VALUES["cin"] + 5e-12))
     chosen = (frequency >= 1e4) & (frequency <= 1e6)
     assert np.max(np.abs(columns["inoise_spectrum"][chosen] / expected[chosen] - 1)) < 0.01
+
+    values = VALUES | {"ebuffer_white": 2e-15}
+    frequency, columns = run_model(tmp_path, values, "noise v(out) iac dec 10 1k 10meg\nsetplot noise1", ["onoise_spectrum"])
+    s = 2j * math.pi * frequency
+    expected = math.sqrt(2e-15) * np.abs(VALUES["gain_out"] / ((1 + s * VALUES["tau_out"]) * (1 + s * VALUES["tau_out_excess"])))
+    assert np.max(np.abs(columns["onoise_spectrum"] / expected - 1)) < 0.01
 
     values = VALUES | {"ileak": 1e-9}
     frequency, columns = run_model(tmp_path, values, "noise v(out) iac dec 10 1k 10meg\nsetplot noise1", ["inoise_spectrum"])

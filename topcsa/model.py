@@ -25,15 +25,17 @@ RESET_BAND = (100, 300)
 FEEDBACK_BAND = (5e4, 5e5)
 RISE_BAND = (1e5, 1e6)
 SHAPER_BAND = (1e3, 1e6)
-NOISE_BAND = (1e3, 1e7)
+NOISE_BAND = (10, 1e8)
+NOISE_SWEEP = "dec 10 10 100meg"
 
 # Peaking and gain codes as the model's code table has them
 PEAK_BASE, PEAK_STEP = 0.64, 0.12
 RA, RB, RG_STEP = 11.53e3, 17.83e3, 287.0
 
 PARAMETERS = ("ptrim", "gtrim", "vin_rest", "cin", "cf", "rf", "gbw", "a0", "n_cap", "n_res", "r1", "c1", "tau_pz_excess",
-              "gain_pair", "f_pair", "q_pair", "tau_pair_excess", "gain_out", "tau_out", "tau_out_excess", "baseline", "k2", "k3", "en_white", "en_flicker", "ileak", "ipar_other", "ish_white",
-              "ish_flicker", "ish_rise")
+              "gain_pair", "f_pair", "q_pair", "tau_pair_excess", "gain_out", "tau_out", "tau_out_excess", "baseline",
+              "k2", "k3", "en_white", "en_flicker", "ileak", "ipar_other", "ipz_white", "ipz_flicker", "epair_white",
+              "epair_flicker", "ebuffer_white", "ebuffer_flicker")
 
 CSA_DECK = """* CSA block for the model, with pz held at half the supply
 .include "{header}"
@@ -204,6 +206,10 @@ def fit_pair(frequency, transfer, band):
 
 def least_squares_positive(design, target):
     """Least squares with every coefficient at zero or above, by trying each set of free coefficients."""
+    # Columns of unlike size are scaled to unit length, so that none is lost to the solver's cut-off.
+    norms = np.linalg.norm(design, axis=0)
+    norms[norms == 0] = 1
+    design = design / norms
     count = design.shape[1]
     best = None
     for mask in range(1, 2 ** count):
@@ -218,25 +224,33 @@ def least_squares_positive(design, target):
             best = (residual, full)
     if best is None:
         raise ModelError("no fit with coefficients at zero or above")
-    return best[1]
+    return best[1] / norms
 
 
-def fit_csa_noise(frequency, spectra):
+def fit_csa_noise(frequency, spectra, weight=None):
     """Input capacitance c0 (F) besides the detector's, parallel white current (A^2/Hz), series white (V^2/Hz) and
     series 1/f (V^2) of the CSA's input-referred current noise S(f, C) = P + (2 pi f (C + c0))^2 (ew + kf / f), from
-    spectra {cdet: density in A/rtHz} at three or more capacitances, each point weighted by its own size."""
+    spectra {cdet: density in A/rtHz} at three or more capacitances. Each point's relative error counts by weight (for
+    example the shaper's |H|^2 df), times its own share of the spectrum's weighted sum, or equally where none is given."""
     if len(spectra) < 3:
         raise ModelError("the CSA's noise fit needs spectra at three or more detector capacitances")
+    weight = np.ones_like(frequency) if weight is None else np.asarray(weight, float)
+    if weight.shape != np.shape(frequency) or np.any(weight < 0) or not np.any(weight > 0):
+        raise ModelError("the noise fit's weights do not match its frequencies")
 
     def solve(c0):
-        rows = []
+        rows, targets = [], []
         for cdet, density in spectra.items():
+            chosen = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
             band, values = _band(frequency, density, NOISE_BAND)
+            share = np.sqrt(weight[chosen] * values ** 2)
+            share = share / np.sqrt(np.sum(share ** 2))
             omega_c = (2 * math.pi * band * (cdet + c0)) ** 2
-            rows.append(np.column_stack([np.ones_like(band), omega_c, omega_c / band]) / values[:, None] ** 2)
-        design = np.vstack(rows)
-        coefficients = least_squares_positive(design, np.ones(design.shape[0]))
-        return float(np.sum((design @ coefficients - 1) ** 2)), coefficients
+            rows.append(np.column_stack([np.ones_like(band), omega_c, omega_c / band]) / values[:, None] ** 2 * share[:, None])
+            targets.append(share)
+        design, target = np.vstack(rows), np.concatenate(targets)
+        coefficients = least_squares_positive(design, target)
+        return float(np.sum((design @ coefficients - target) ** 2)), coefficients
 
     # Coarse grid, then a finer one around its best point
     grid = np.geomspace(0.1e-12, 100e-12, 61)
@@ -250,14 +264,29 @@ def fit_csa_noise(frequency, spectra):
             "residual": residual}
 
 
-def fit_shaper_noise(frequency, density):
-    """White (A^2/Hz), 1/f (A^2) and rising (A^2/Hz^3) terms of a current noise a + b / f + c f^2, from a density in
-    A/rtHz, each point weighted by its own size."""
+def shaper_transfers(stage, frequency):
+    """|out / source|^2 of the model's three shaper noise sources (a current at the PZ stage's summing node, a voltage
+    at the biquad's input and one at the buffer's), from fitted stage values at the block's own codes."""
+    s = 2j * math.pi * np.asarray(frequency, float)
+    omega = 2 * math.pi * stage["f_pair"]
+    output = stage["gain_out"] / ((1 + s * stage["tau_out"]) * (1 + s * stage["tau_out_excess"]))
+    pair = stage["gain_pair"] * omega ** 2 / ((s ** 2 + s * omega / stage["q_pair"] + omega ** 2) * (1 + s * stage["tau_pair_excess"])) * output
+    current = stage["r1"] / ((1 + s * stage["r1"] * stage["c1"]) * (1 + s * stage["tau_pz_excess"])) * pair
+    return {"pz": np.abs(current) ** 2, "pair": np.abs(pair) ** 2, "buffer": np.abs(output) ** 2}
+
+
+def fit_shaper_noise(frequency, density, transfers):
+    """White and 1/f terms of the three shaper noise sources, fitted so that the model's output noise follows the
+    block's density at out (V/rtHz), each point weighted by its own size."""
     band, values = _band(frequency, density, NOISE_BAND)
-    power = values ** 2
-    design = np.column_stack([np.ones_like(band), 1 / band, band ** 2]) / power[:, None]
-    white, flicker, rise = least_squares_positive(design, np.ones_like(band))
-    return {"ish_white": float(white), "ish_flicker": float(flicker), "ish_rise": float(rise)}
+    chosen = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
+    columns, names = [], []
+    for source, unit in (("pz", "ipz"), ("pair", "epair"), ("buffer", "ebuffer")):
+        gain = transfers[source][chosen]
+        columns += [gain, gain / band]
+        names += [f"{unit}_white", f"{unit}_flicker"]
+    design = np.column_stack(columns) / values[:, None] ** 2
+    return dict(zip(names, (float(value) for value in least_squares_positive(design, np.ones_like(band)))))
 
 
 def fit_bend(charges, peaks):
@@ -289,7 +318,10 @@ def gain_code(ptrim, gtrim):
 
 def parameters(csa, shaper, bend, ptrim, gtrim, missing):
     """The model's parameters, at codes 3 and 3 where the code table scales them, from the fitted blocks."""
-    noise_terms = fit_csa_noise(csa["frequency"], csa["noise"])
+    # The CSA's noise is fitted where the shaper gives it weight in the ENC.
+    stage = {name: value for name, value in shaper.items() if name != "noise"}
+    weight = shaper_transfers(stage, csa["frequency"])["pz"] * np.gradient(csa["frequency"])
+    noise_terms = fit_csa_noise(csa["frequency"], csa["noise"], weight)
     c0, cf = noise_terms["c0"], csa["cf"]
     if not 0 < cf < c0:
         raise ModelError(f"Cf of {cf:.4g} F is not below the input's {c0:.4g} F")
@@ -314,8 +346,7 @@ def parameters(csa, shaper, bend, ptrim, gtrim, missing):
         "gain_out": shaper["gain_out"], "tau_out": shaper["tau_out"] / scale, "tau_out_excess": shaper["tau_out_excess"],
         "baseline": shaper["out_rest"] + dc_gain * STAND_IN_COPIES, "k2": bend[0], "k3": bend[1],
         "en_white": noise_terms["en_white"], "en_flicker": noise_terms["en_flicker"], "ileak": ileak,
-        "ipar_other": max(other, 0.0), "ish_white": shaper["noise"]["ish_white"], "ish_flicker": shaper["noise"]["ish_flicker"],
-        "ish_rise": shaper["noise"]["ish_rise"], "missing_share": missing, "parallel_other_fit": other,
+        "ipar_other": max(other, 0.0), **shaper["noise"], "missing_share": missing, "parallel_other_fit": other,
     }
 
 
@@ -423,7 +454,7 @@ def csa_block(folder, header, netlist, missing, copies):
                 result.update(n_res=band_mean(frequency, pz.real, RESET_BAND), rf=1 / conductance, cf=capacitance)
             # Each noise run adds two plots, so the earlier ones go first and the spectra are always noise1.
             session.run("destroy all")
-            session.run(f"noise v(pzsense) iac dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}")
+            session.run(f"noise v(pzsense) iac {NOISE_SWEEP}")
             session.run("setplot noise1")
             spectrum = _write(session, f"csa_noise_{cdet * 1e12:g}p.txt", ["inoise_spectrum"])
             frequency_noise, columns = measure.read_table(spectrum, ["inoise_spectrum"])
@@ -442,22 +473,24 @@ def shaper_block(folder, header, netlist, ptrim, gtrim):
     with spice.Session(folder, deck, "shaper_block.log") as session:
         session.run("op")
         out_rest = _value(session.run("print v(out)"), "v(out)")
-        session.run("ac dec 10 100 30meg")
+        session.run(f"ac {NOISE_SWEEP}")
         frequency, (z1, pair, output) = _complex(session, "shaper_ac.txt", ["-(v(v1) - v(vg1))", "(v(v2) - v(vg1)) / (v(v1) - v(vg1))",
                                                                              "v(out) / (v(v2) - v(vg1))"])
         session.run("destroy all")
-        session.run(f"noise v(out) iq dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}")
+        session.run(f"noise v(out) iq {NOISE_SWEEP}")
         session.run("setplot noise1")
-        frequency_noise, columns = measure.read_table(_write(session, "shaper_noise.txt", ["inoise_spectrum"]), ["inoise_spectrum"])
+        frequency_noise, columns = measure.read_table(_write(session, "shaper_noise.txt", ["onoise_spectrum"]), ["onoise_spectrum"])
+    if len(frequency_noise) != len(frequency) or np.any(np.abs(frequency_noise / frequency - 1) > 1e-6):
+        raise ModelError("the shaper's noise and AC sweeps do not share their frequencies")
     resistance, tau1, tau_pz_excess = fit_two_poles(frequency, z1, SHAPER_BAND)
     if resistance <= 0:
         raise ModelError(f"the PZ stage fits as {resistance:.4g} ohm")
     gain, f_pair, q_pair, tau_pair_excess = fit_pair(frequency, pair, SHAPER_BAND)
     gain_out, tau_out, tau_out_excess = fit_two_poles(frequency, output, SHAPER_BAND)
-    return {"out_rest": out_rest, "r1": resistance, "c1": tau1 / resistance, "tau_pz_excess": tau_pz_excess,
-            "gain_pair": gain, "f_pair": f_pair, "q_pair": q_pair, "tau_pair_excess": tau_pair_excess,
-            "gain_out": gain_out, "tau_out": tau_out, "tau_out_excess": tau_out_excess,
-            "noise": fit_shaper_noise(frequency_noise, columns["inoise_spectrum"])}
+    stage = {"out_rest": out_rest, "r1": resistance, "c1": tau1 / resistance, "tau_pz_excess": tau_pz_excess,
+             "gain_pair": gain, "f_pair": f_pair, "q_pair": q_pair, "tau_pair_excess": tau_pair_excess,
+             "gain_out": gain_out, "tau_out": tau_out, "tau_out_excess": tau_out_excess}
+    return stage | {"noise": fit_shaper_noise(frequency, columns["onoise_spectrum"], shaper_transfers(stage, frequency))}
 
 
 # CHANNELS

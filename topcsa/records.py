@@ -132,7 +132,8 @@ def write_enc(path, curves, transistors, commands):
         "The curves are the Verilog-A model's (model/topcsa.va), with the parameters that the model bench fitted from the "
         "block runs at each corner and the codes that the tester's search found there. The noise is integrated over the "
         f"noise bench's band ({noise.NOISE_SWEEP}), and the gain is the model's own peak at {ENC_CHARGE:g} fC. The last "
-        "line gives the transistors' ENC at 5 pF from the noise bench (channel with the CSA extracted from its layout).",
+        "line gives the transistors' ENC at 5 pF from the noise bench (channel with the CSA extracted from its layout), "
+        f"whose highest figure of these corners is at {max(transistors, key=transistors.get)}.",
         "",
         "| Cdet (pF) | " + " | ".join(f"{corner}, model (e-)" for corner in corners) + " |",
         "|---|" + "---|" * len(corners),

@@ -101,11 +101,13 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 
 ## Model
 
-model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unity-gain frequency gbw with Cf and the reset across it, Cpz and the copies delivering n_cap and n_res times the feedback's two currents into the PZ stage, R1 and C1 with OTA1's excess pole, the biquad's pair with OTA2's excess pole, the buffer's gain with the output pole and the buffer's own pole, a cubic bend and soft limits at the rails. Series white and 1/f voltage noise sits at the amplifier's input, so its share grows with the input's total capacitance, and the leakage's shot noise (detector and Mf) with any other parallel noise sits at in. The shaper's own noise is one current at the PZ stage's summing node, white, 1/f and rising with f^2. The model bench (`signoff sim signoff/topcsa.toml model --corner tt`) fits each parameter from two block runs at the corner, the CSA from its extracted netlist with pz held, and the shaper with a CSA stand-in at pz, at the codes that the tester's search finds. The bend comes from the transistors' peaks at 20, 40, 60, 80 and 100 fC, and the gain from the blocks alone, so the compared peak at 50 fC is no fitted point.
+model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unity-gain frequency gbw with Cf and the reset across it, Cpz and the copies following vo and delivering n_cap and n_res times the currents of Cf and Mf into the PZ stage, R1 and C1 with OTA1's excess pole, the biquad's pair with OTA2's excess pole, the buffer's gain with the output pole and the buffer's own pole, a cubic bend and soft limits at the rails. Series white and 1/f voltage noise sits at the amplifier's input, so its share grows with the input's total capacitance, and the shot noise of the leakage (detector and Mf) with any other parallel noise sits at in. The shaper's noise is a current at the PZ stage's summing node and a voltage at the biquad's and the buffer's inputs, each white and 1/f. The model bench (`signoff sim signoff/topcsa.toml model --corner tt`) fits every parameter from two block runs at the corner, the CSA from its extracted netlist with pz held and the shaper with a CSA stand-in at pz, at the codes that the tester's search finds, and stores them at codes 3 and 3 for the code table to scale. The bend comes from the transistors' peaks at 20, 40, 60, 80 and 100 fC, and the gain from the blocks alone, so the compared peak at 50 fC is no fitted point.
 
 - A first fit of single poles and a plain pair over 1 kHz to 3 MHz put the model 6.2% above the transistors at tt, codes 3 and 3. OTA1, OTA2 and the buffer add phase above 1 MHz that those forms can't follow, and the fit traded it against C1, Q and the output pole in the pulse's own band. Each stage now has one excess pole, and the fits stop at 1 MHz, which left 1.8% at those codes. The rest was the charge ratio (next point), and the error is 0.6% there.
 - The charge ratio into pz fell from 39.1 at 0 pF to 38.5 at 10 pF, because the CSA's finite gain leaves charge on the input. The model's amplifier got its DC gain a0, fitted from the ratio's slope against the detector capacitance.
 - The CSA's three noise spectra came out equal, and the input capacitance fitted to 113 pF. Each .noise run adds two plots, and `setplot noise1` read the first run's spectra every time. The plots are destroyed before each run.
 - The PZ current first followed vo - in, which left Cf out of the series noise's capacitance. Cpz and the copies follow vo, as they do on the chip, and the model's input-referred series noise is en |1/Rf + j w (Cf + Cin + Cdet)|, as ``tests/test_model.py`` checks on the compiled model.
-- The polynomial fits of the blocks' transfers were ill-conditioned with s in rad/s up to the cube. The powers are taken of s over the band's top.
-- The first slip planted for the model, the biquad's peaking bus reversed, left the tester unable to trim (its search refused a peaking time that fell from code 1 to 2), so the model bench would have crashed rather than missed its row. The planted slip reverses the output pole's bus, which trims at every corner and moves the transistors' peak by 8 to 10%.
+- With the shaper's noise as one current at pz, white, 1/f and rising with f^2, the model's ENC at 5 pF was 164 e- against the transistors' 184 e- at tt. Referred back to pz, the biquad's and the buffer's noise rises much faster than f^2 above 1 MHz, and the fit missed it. Each later stage now has its own input noise, fitted so that the model's output noise follows the shaper block's, and the model read 177 e-.
+- The CSA's noise fit weighted every frequency alike, and its share of the ENC at 5 pF came out 4.7% low, because the form misses by up to 12% near 250 kHz where the shaper passes most. The fit is weighted by the shaper's |H|^2 df, which leaves -0.6% at 5 pF and +1.8% and -2.3% at 0 and 10 pF, and the model reads 183.6 e- at tt against 183.9 e- (doc/enc_cdet.md).
+- The polynomial fits of the blocks' transfers were ill-conditioned with s in rad/s up to the cube, and the noise fits with columns nine decades apart. The powers are taken of s over the band's top, and each column is scaled to unit length before the solver.
+- The first slip planted for the model, the biquad's peaking bus reversed, left the tester unable to trim (its search refused a peaking time that fell from code 1 to 2), so the model bench would have crashed rather than missed its row. The planted slip reverses the output pole's bus, which trims at every corner and moves the transistors' peak by 8 to 10%, and the model row misses by 9.4% at tt and 5.2% at ff_hot (model bench on the patched copy).
