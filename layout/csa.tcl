@@ -61,11 +61,12 @@ proc place {device x y params} {
 # P1 upwards. A net used by several rows has a track in each, joined at the
 # left end. A supply track keeps the filtered bias lines (vbn1, vbn2, vbp1f)
 # apart from vo, fold and s: 33 fF from vo to vbp1f turned the loop's phase
-# round at 300 Hz at ff_hot. The test-pulse enables run beside vss and vtp,
-# away from the plate, vo and the reset gate lines.
+# round at 300 Hz at ff_hot. The test-pulse enables run as a pair between vss
+# and vtp, and swap places from one channel to the other so that the pair's
+# crossings under the bias straps carry equal charge of opposite sign.
 set tracks(N2) {vss vbn1 vbn2 vbp1f vdd vo vgf vgr snr sn}
-set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vss vgr vo casp s tp_en tp_enb vtp plate}
-set tracks(N1) {vss tp_en tp_enb sn fold vo vtp plate vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr}
+set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vss tp_en tp_enb vtp plate s casp vo vgr}
+set tracks(N1) {vss tp_enb tp_en vtp sn fold vo plate vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr}
 set tracks(P1) {fold vdd ing vss in vo s pz plate vgf}
 set gap 3.0
 
@@ -616,11 +617,18 @@ foreach {a top bottom} {28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 
 
 # TRACKS
 # Each track runs from its drops to the left end, where the ports are
-# labelled and the tracks of one net are joined by an m3 strap.
+# labelled and the tracks of one net are joined by an m3 strap. The enables'
+# straps sit between those of vss and vtp, because a tp_enb strap beside vbn1
+# stepped the sink's filtered gate and put 0.7 fC into the input when tp_en
+# rose. tp_enb runs out to the edge like the tp_en port, so that both cross
+# the same straps.
 set ports {in ing pz vo vtp tp_en ib vdd vss}
 set rows {N2 P2 N1 P1}
 set xjoin -60.0
-foreach net [lsort -unique [concat $tracks(N2) $tracks(P2) $tracks(N1) $tracks(P1)]] {
+set nets [lsort -unique [concat $tracks(N2) $tracks(P2) $tracks(N1) $tracks(P1)]]
+set nets [lsearch -all -inline -not -regexp $nets {^tp_enb?$}]
+set nets [linsert $nets [expr {[lsearch $nets vss] + 1}] tp_en tp_enb]
+foreach net $nets {
     set sides [lmap side $rows { expr {[info exists used($side,$net)] ? $side : [continue]} }]
     if {[llength $sides] < 2} continue
     set jw [expr {$net in $supplies ? 2.0 : 0.42}]
@@ -639,7 +647,7 @@ foreach side $rows {
     foreach net $tracks($side) {
         if {![info exists used($side,$net)]} continue
         set xs [lsort -real $used($side,$net)]
-        set x1 [expr {$net in $ports ? -65.0 : [lindex $xs 0] - 0.3}]
+        set x1 [expr {$net in $ports || $net eq "tp_enb" ? -65.0 : [lindex $xs 0] - 0.3}]
         hwire m2 $x1 [expr {[lindex $xs end] + 0.3}] [track $side $net] $track_width($side,$net)
     }
 }

@@ -94,7 +94,7 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 - 33 fF from vo to the filtered vbp1f line turned the CSA loop's phase round at 300 Hz at ff_hot with 2 to 10 pF at the input, for a gain margin of -52 dB, while the 0 pF figure still passed. It was found by deleting groups of extracted capacitors. Supply tracks now keep vbn1, vbn2 and vbp1f away from vo, fold and s, and csa_loop on the extracted block gives 66.5 to 83.1 degrees and at least 25 dB at ff_hot over 0, 2, 5 and 10 pF.
 - tp_en ran beside vgr (31 fF) and vo (26 fF), and tp_enb beside plate (60 fF). The enables now run beside vss and vtp, with 7.6 fF or less to any signal node.
 - Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
-- Raising tp_en with vtp at rest moves the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. Moving the enables away from the plate, vo and vgr took it only from 9.8 mV, and its path is not found yet. It acts only when the test pulse is enabled.
+- Raising tp_en with vtp at rest moved the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. The tp_enb join strap ran 0.4 um from the vbn1 strap (4.5 fF), so the fall of tp_enb stepped the folding sink's filtered gate by 0.5 mV, and the amplifier's offset with it. The enable straps now sit between those of vss and vtp, and tp_en and tp_enb run as a pair beside them in both channels and cross the same bias straps, so their opposite edges cancel on each line. The kick is 0.03 mV at tt, and the attempts are recorded under tp_en kick of the drawn CSA.
 - The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
 - The input's wiring adds about 4% to Ctest, so the test-charge gain at the mid codes reads 10.17 to 10.40 mV/fC over the corners, and at ff_hot the gain search ends at code 0 with 10.28 mV/fC at 27 C. The gain codes have little room left at that corner.
 - Magic writes a MOS's drain and source in either order, so the noise bench counted 20 of the 40 PZ copies. The bench now reads each device with its terminal at in, or at s, as its drain.
