@@ -67,8 +67,11 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
    * - R9
      - With the disabled plate at vss and vtp resting high, each tp_en edge injected 50 to 100 fC.
      - medium
-     - The disabled plate is held at vdd and vtp rests at vdd. The tester returns vtp at 1 mV/us (R20).
-     - The pulse bench prints tp_en_kick_mv, the output excursion when tp_en rises with vtp at rest.
+     - The disabled plate is held at vdd and vtp rests at vdd. The tester returns vtp at 1 mV/us (R20). In the drawn
+       CSA the two enables run as a pair and cross the same bias lines, so their opposite edges cancel there (the
+       tp_enb strap beside vbn1 gave 7.3 mV at the output).
+     - The pulse bench prints tp_en_kick_mv, the output excursion when tp_en rises with vtp at rest (0.03 mV at tt
+       with the extracted CSA).
    * - S1
      - ENC and the CSA phase margin are bound to the extracted CSA, but a configuration of kind models judges
        schematics, so benches written from the plan would print schematic figures into enc and csa_pm. Wiring at
@@ -84,9 +87,10 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
        negative figure and pass rows of 2% and 20 mV.
      - medium
      - baseline_offset_mv is the magnitude of the baseline's distance from 300 mV, taken for each run before the worst
-       is chosen. The model's peak_error_pct is to be the magnitude of its error in the same way.
-     - ``tests/test_measure.py::test_baseline_offset_is_a_magnitude_on_either_side`` checks levels on both sides.
-       The model is not built yet.
+       is chosen. The model's peak_error_pct is the magnitude of its relative error, taken at each corner before the
+       worst is chosen.
+     - ``tests/test_measure.py::test_baseline_offset_is_a_magnitude_on_either_side`` checks levels on both sides, and
+       ``tests/test_model.py::test_peak_error_is_a_magnitude_in_both_directions`` gives the model 3% low and 3% high.
    * - R10
      - Undershoot after 100 fC was 1.41% at ff_hot. 10 pF of Cpz on vo left the CSA little loop gain at 0.1 to
        1 MHz, the input sat about 0.5 mV high while the copies carried the reset current, and the charge parked there
