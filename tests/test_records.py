@@ -65,3 +65,14 @@ def test_a_record_without_its_runs_fails_and_says_so(tmp_path, monkeypatch):
                          "--command", "make enc-cdet"]) == 1
     text = output.read_text()
     assert "Failure:" in text and "no such run folder" in text and "make enc-cdet" in text
+
+
+def test_printed_codes_are_read_once_each(tmp_path):
+    (tmp_path / "command.log").write_text("inl_pct = 0.19\nptrim_code = 3\ngtrim_code = 1\n")
+    assert records.printed_codes(tmp_path) == (3, 1)
+    (tmp_path / "command.log").write_text("ptrim_code = 3\n")
+    with pytest.raises(records.RecordError, match="gtrim_code"):
+        records.printed_codes(tmp_path)
+    (tmp_path / "command.log").write_text("ptrim_code = 3\nptrim_code = 4\ngtrim_code = 1\n")
+    with pytest.raises(records.RecordError, match="ptrim_code"):
+        records.printed_codes(tmp_path)

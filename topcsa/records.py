@@ -58,6 +58,21 @@ def conditions(header):
         raise RecordError(f"{header}: vdd {supply[0]} or temperature {temperature[0]} is not a number") from None
 
 
+def printed_codes(folder):
+    """The peaking and gain codes that a command bench printed in its log."""
+    path = Path(folder) / "command.log"
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    text = path.read_text()
+    codes = []
+    for name in ("ptrim_code", "gtrim_code"):
+        found = re.findall(rf"(?m)^{name} = (\d+)$", text)
+        if len(found) != 1:
+            raise RecordError(f"{path}: not one line '{name} = N'")
+        codes.append(int(found[0]))
+    return tuple(codes)
+
+
 def model_channel(corner, folder):
     """The model with the parameters that the model bench fitted at the corner, on the test bench, with the
     corner's codes, supply and temperature."""
@@ -221,7 +236,10 @@ def linearity_record(args):
     corner = args.corners
     try:
         peaks, codes = linearity_curve(corner, Path(args.folder) / f"linearity_{corner}")
-        figures = measure.BENCHES["linearity"](bench_folder("linearity", corner))
+        transistors = bench_folder("linearity", corner)
+        if printed_codes(transistors) != codes:
+            raise RecordError(f"the linearity bench trimmed to codes {printed_codes(transistors)}, the model bench to {codes}")
+        figures = measure.BENCHES["linearity"](transistors)
         transistor_peaks = {charge: 1e-3 * figures[f"peak_{charge}fc_mv"] for charge in (0, 20, 40, 60, 80, 100)}
     except (RecordError, model.ModelError, spice.SpiceError, measure.MeasureError, KeyError) as error:
         write_failure(args.output, "Linearity in 1 fC steps", commands, error)
