@@ -16,7 +16,7 @@ rbench vdd ibias 10meg
 * DETECTOR AND PAD
 cdet in vss {cdet}
 ileak in vss {ileak}
-xdpad vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6
+xdpad vss in sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
 
 * TEST PULSE AT REST, PEAKING CODE 3
 vtps vtps 0 {vdd}

@@ -24,7 +24,7 @@ vmark mark 0 pulse(0 1 {tdet} 1n 1n 1n 1)
 * PAD
 * The chip's input pad clamps in to vss. Without it the leakage, which flows while the supply is off,
 * drives the node hundreds of volts negative in the operating point.
-xdpad vss in sky130_fd_pr__diode_pw2nd_05v5 area=25e-12 perim=20e-6
+xdpad vss in sky130_fd_pr__diode_pw2nd_05v5 area=25 perim=20
 
 * TEST PULSE
 * vtp rests at vdd and falls by qtp/ctest through 50 ohm with a 10 ns edge. It returns tpw later at vtprate (V/s),
