@@ -5,7 +5,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings clean
+.PHONY: all netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings plots datasheet-table least-leakage clean
 
 all: netlist
 
@@ -75,6 +75,33 @@ sizing:
 # RECORDS OUTSIDE CI
 crossings: netlist
 	python3 crossings/run.py
+
+# DATASHEET
+# The plots need matplotlib beside numpy. Each is drawn from a run at tt, whose command is printed under it.
+PULSES_RUN := signoff sim signoff/topcsa.toml detector_pulses --corner tt --samples 0
+NOISE_RUN := signoff sim signoff/topcsa.toml noise_breakdown --corner tt --samples 0
+TRIM_RUN := signoff sim signoff/topcsa.toml trim_sweep --corner tt --samples 0
+RUNS := build/signoff/topcsa.sim
+
+plots: netlist layout-plot
+	$(PULSES_RUN)
+	python3 -m topcsa.plots pulses $(RUNS).detector_pulses/spec/detector_pulses/tt doc/plots/pulses.png --command "$(PULSES_RUN)"
+	$(NOISE_RUN)
+	python3 -m topcsa.plots noise $(RUNS).noise_breakdown/spec/noise_breakdown/tt doc/plots/noise_spectrum.png --command "$(NOISE_RUN)"
+	$(TRIM_RUN)
+	python3 -m topcsa.plots trim $(RUNS).trim_sweep/spec/trim_sweep/tt doc/plots/trim_map.png --command "$(TRIM_RUN)"
+
+# The results table of doc/datasheet.md, from the last whole sign-off run.
+datasheet-table:
+	python3 -m topcsa.datasheet build/signoff/topcsa/spec --update doc/datasheet.md
+
+# Start-up at 5 pF with the detector leakage stepped down, one run at a time.
+LEAKAGES := 1e-9 1e-10 3e-11 1e-11 1e-12 0
+
+least-leakage: netlist layout
+	@for corner in tt ss_cold; do for leakage in $(LEAKAGES); do \
+	  signoff sim signoff/topcsa.toml startup --corner $$corner --samples 0 --at cdet=5e-12 --at ileak=$$leakage | grep '^startup' || exit 1; \
+	done; done
 
 clean:
 	rm -rf build

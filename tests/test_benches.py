@@ -299,6 +299,36 @@ def test_linearity_bench_needs_exactly_six_good_waveforms(tmp_path):
 
 # POWER
 
+# DETECTOR PULSES
+
+def write_pulses(folder, peaks, start=3e-6, order=3, tau=0.33e-6):
+    time = np.arange(0, 13e-6, 5e-9)
+    for charge, peak in peaks.items():
+        write(folder / f"pulses_{charge}.txt", ["time", "v(out)", "v(mark)"], [time, 0.3 + crrc(time, start, tau, peak, order), mark(time, start)])
+
+
+def test_detector_pulses_bench_from_files(tmp_path):
+    write_pulses(tmp_path, {10: 0.0985, 50: 0.49, 100: 0.97})
+    figures = measure.BENCHES["detector_pulses"](tmp_path)
+    assert figures["peak_10fc_mv"] == pytest.approx(98.5, rel=1e-3)
+    assert figures["peak_100fc_mv"] == pytest.approx(970, rel=1e-3)
+    assert figures["gain_50fc_mv_fc"] == pytest.approx(9.8, rel=1e-3)
+    assert figures["gain_10fc_mv_fc"] == pytest.approx(9.85, rel=1e-3)
+    assert figures["peak_time_100fc_us"] == pytest.approx(0.99, abs=0.005)
+
+
+def test_detector_pulses_bench_fails_without_good_waveforms(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no pulse"):
+        measure.BENCHES["detector_pulses"](tmp_path)
+    write_pulses(tmp_path, {50: -0.5})
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.BENCHES["detector_pulses"](tmp_path)
+    (tmp_path / "pulses_50.txt").unlink()
+    write_pulses(tmp_path, {"large": 0.5})
+    with pytest.raises(measure.MeasureError, match="no charge"):
+        measure.BENCHES["detector_pulses"](tmp_path)
+
+
 def test_power_bench_from_file(tmp_path):
     time = np.arange(0, 10e-6, 10e-9)
     # 2 mA while the channel settles, then 500 uA, with ibias at 0.75 V.

@@ -267,6 +267,27 @@ def _linearity_bench(folder):
     return figures
 
 
+def _detector_pulses_bench(folder):
+    figures = {}
+    paths = sorted(folder.glob("pulses_*.txt"), key=lambda path: path.name)
+    if not paths:
+        raise MeasureError(f"{folder}: no pulse waveforms")
+    for path in paths:
+        try:
+            charge = float(path.stem.split("_", 1)[1])
+        except ValueError:
+            raise MeasureError(f"{path.name}: the name gives no charge in fC") from None
+        if charge <= 0:
+            raise MeasureError(f"{path.name}: a pulse needs a positive charge")
+        time, columns = read_table(path, ["v(out)", "v(mark)"])
+        start = step_time(time, columns["v(mark)"], falling=False)
+        shape = pulse(time, columns["v(out)"], start)
+        name = f"{charge:g}fc"
+        figures |= {f"peak_{name}_mv": 1e3 * shape["peak"], f"gain_{name}_mv_fc": 1e3 * shape["peak"] / charge,
+                    f"peak_time_{name}_us": 1e6 * shape["peak_time"]}
+    return figures
+
+
 def _power_bench(folder):
     time, columns = read_table(folder / "power.txt", ["i(vvdd)", "v(vdd)", "v(ibias)"])
     chosen = _window(time, time[-1] - 2e-6, time[-1])
@@ -329,7 +350,8 @@ def _complex_table(path):
 
 
 BENCHES = {"csa_loop": _csa_loop_bench, "shaper_loops": _shaper_loops_bench, "loop_steps": _loop_steps_bench, "pulse": _pulse_bench,
-           "undershoot": _undershoot_bench, "linearity": _linearity_bench, "power": _power_bench, "startup": _startup_bench}
+           "undershoot": _undershoot_bench, "linearity": _linearity_bench, "detector_pulses": _detector_pulses_bench, "power": _power_bench,
+           "startup": _startup_bench}
 
 
 def main(argv=None):

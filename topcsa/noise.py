@@ -7,6 +7,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 from . import measure, spice, tester
 
 ELECTRON = 1.602176634e-19
@@ -17,6 +19,7 @@ PART = re.compile(r"(\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf|
 NOISE_SWEEP = "dec 20 10 100meg"
 LOW_SWEEP = "dec 20 0.1 100meg"
 HIGH_SWEEP = "dec 20 1meg 100meg"
+ELEMENT_SPECTRA = "spectrum_elements.txt"
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "channel.spice"
 PORTS = "vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0"
@@ -190,10 +193,75 @@ def noise_deck(netlist_text, channel_text, missing):
     return text.replace("{channel}", channel_with_pz(channel_text)), copies
 
 
-def total(run, sweep, breakdown=False):
-    """Integrated output noise over one sweep, with every element's own when breakdown is set."""
+def total(run, sweep, breakdown=False, spectrum=None):
+    """Integrated output noise over one sweep, with every element's own when breakdown is set.
+
+    With spectrum, a file name, every element's output noise density is also written there.
+    """
     run(f"noise v(out) inoise {sweep}" + " 1" * breakdown)
-    return integrated(run("print all" if breakdown else "print onoise_total"))
+    totals = integrated(run("print all" if breakdown else "print onoise_total"))
+    if spectrum:
+        # The densities are in the plot before the integrated one, which the noise command leaves current.
+        for command in ("setplot previous", "set wr_singlescale", "set wr_vecnames", f"wrdata {spectrum} all"):
+            run(command)
+    return totals
+
+
+# OUTPUT NOISE SPECTRUM BY BLOCK
+
+def read_spectra(path):
+    """Frequency, output noise density (V/rtHz) and {element: its own density}, from a wrdata table of a noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such spectrum file")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise measure.MeasureError(f"{path}: fewer than two rows of data")
+    header = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasureError(f"{path}: a row that is not numbers ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise measure.MeasureError(f"{path}: rows of uneven length or not as wide as the header")
+    if not np.all(np.isfinite(rows)) or np.any(rows[:, 1:] < 0):
+        raise measure.MeasureError(f"{path}: a density that is negative or not finite")
+    frequency = rows[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"{path}: the frequencies do not rise")
+    if "onoise_spectrum" not in header:
+        raise measure.MeasureError(f"{path}: no onoise_spectrum column")
+    found = {}
+    for index, name in enumerate(header):
+        element = name.removeprefix("onoise").lstrip("._")
+        if name.startswith("onoise") and name != "onoise_spectrum" and not PART.search(name):
+            if element in found:
+                raise measure.MeasureError(f"{path}: element {element} appears twice")
+            found[element] = rows[:, index]
+    if not found:
+        raise measure.MeasureError(f"{path}: no element densities; run .noise with a summary count")
+    return frequency, rows[:, header.index("onoise_spectrum")], found
+
+
+def block_spectra(total_density, densities, tolerance=0.01):
+    """{block: density} as the quadrature sum of its elements, refused unless every block adds up to the total."""
+    blocks = defaultdict(lambda: np.zeros_like(total_density))
+    for name, density in densities.items():
+        blocks[block_of(name)] = blocks[block_of(name)] + density ** 2
+    power = sum(blocks.values())
+    error = np.max(np.abs(power / np.maximum(total_density ** 2, 1e-300) - 1))
+    if error > tolerance:
+        raise measure.MeasureError(f"the elements' noise powers add up to the total only within {100 * error:.3g}%")
+    return {block: np.sqrt(square) for block, square in blocks.items()}
+
+
+def write_spectra(path, frequency, total_density, blocks):
+    """A table of frequency, total and each block's output noise density, in V/rtHz."""
+    names = sorted(blocks)
+    lines = [" ".join(["frequency", "total", *names])]
+    lines += [" ".join(f"{value:.6e}" for value in [frequency[index], total_density[index], *(blocks[name][index] for name in names)])
+              for index in range(len(frequency))]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def enc(channel, vdd, temp, breakdown=False):
@@ -206,13 +274,18 @@ def enc(channel, vdd, temp, breakdown=False):
     run = channel.session.run
     run("alterparam noisy=1")
     channel.set(ptrim, tester.MID_CODE, vdd, temp)
-    totals = total(run, NOISE_SWEEP, breakdown)
+    totals = total(run, NOISE_SWEEP, breakdown, ELEMENT_SPECTRA if breakdown else None)
     low = total(run, LOW_SWEEP)
     result = {"enc_e": totals["onoise_total"] / volts_per_electron, "enc_0p1hz_e": low["onoise_total"] / volts_per_electron,
               "noise_uv": 1e6 * totals["onoise_total"], "gain_det_mv_fc": gain_mv_fc, "peak_time_det_us": 1e6 * peak_time, "ptrim_code": ptrim}
     if breakdown:
         result["shares"] = elements(totals, volts_per_electron)
         result["high_shares"] = elements(total(run, HIGH_SWEEP, True), volts_per_electron)
+        # Every element's density over the whole band runs to megabytes, so only the block sums are kept.
+        elements_file = channel.folder / ELEMENT_SPECTRA
+        frequency, total_density, densities = read_spectra(elements_file)
+        write_spectra(channel.folder / "spectrum.txt", frequency, total_density, block_spectra(total_density, densities))
+        elements_file.unlink()
     return result
 
 

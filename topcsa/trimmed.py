@@ -1,4 +1,4 @@
-"""Linearity and undershoot at the codes that the production tester's search finds at 27 C and 1.8 V."""
+"""Linearity, undershoot and detector pulses at the codes that the production tester's search finds at 27 C and 1.8 V."""
 
 import argparse
 import sys
@@ -10,6 +10,8 @@ LINEARITY_STOP = tester.STEP_AT + 5e-6
 # The reset pole is several microseconds long at 1 nA, so the tail is followed for 60 us.
 UNDERSHOOT_CHARGE = 100.0
 UNDERSHOOT_STOP = tester.STEP_AT + 60e-6
+PULSE_CHARGES = (10, 50, 100)  # fC from the detector, for the datasheet's plot
+PULSE_STOP = tester.STEP_AT + 10e-6
 
 
 def linearity(channel, vdd, temp):
@@ -29,7 +31,16 @@ def undershoot(channel, vdd, temp):
     return {"ptrim_code": ptrim, "gtrim_code": gtrim} | measure.BENCHES["undershoot"](channel.folder)
 
 
-BENCHES = {"linearity": linearity, "undershoot": undershoot}
+def pulses(channel, vdd, temp):
+    """Output pulses of PULSE_CHARGES from the detector at the trimmed codes, with the codes held at vdd and temp."""
+    ptrim, gtrim, _, _ = tester.trim_codes(channel)
+    for charge in PULSE_CHARGES:
+        channel.set(ptrim, gtrim, vdd, temp, detector=True, charge=charge)
+        channel.transient(f"pulses_{charge}.txt", f"tran 5n {PULSE_STOP}", ["v(out)", "v(mark)"])
+    return {"ptrim_code": ptrim, "gtrim_code": gtrim} | measure.BENCHES["detector_pulses"](channel.folder)
+
+
+BENCHES = {"linearity": linearity, "undershoot": undershoot, "detector_pulses": pulses}
 
 
 def main(argv=None):
