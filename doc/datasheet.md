@@ -153,10 +153,10 @@ At power-up the input starts low and Mf charges it at its full current, so start
 | Leakage | tt settle (us) | tt baseline (mV) | ss_cold settle (us) | ss_cold baseline (mV) |
 |---|---|---|---|---|
 | 1 nA | 69.7 | 304.8 | 188.9 | 288.5 |
-| 100 pA | 66.3 | 292.2 | not run | not run |
-| 30 pA | 65.7 | 291.2 | not run | not run |
+| 100 pA | 66.3 | 292.2 | 188.1 | 274.9 |
+| 30 pA | 65.7 | 291.2 | 188.3 | 273.8 |
 | 10 pA | 65.4 | 291.0 | 188.3 | 273.5 |
-| 1 pA | 64.3 | 290.8 | not run | not run |
+| 1 pA | 64.3 | 290.8 | 188.9 | 273.4 |
 | 0 | 62.3 | 290.8 | 189.4 | 273.4 |
 
 The baseline settles within the startup row at every leakage down to zero, at both corners, so start-up sets no least leakage. At 10 pF without leakage it settles in 62.8 us at tt and 199.5 us at ss_cold (the same command with cdet=1e-11). Without leakage the loop still has an operating point, with Mf at almost no drain-source voltage carrying only the junction currents at the input (inferred from the settled baseline, Mf's voltages were not probed). A run at tt without leakage and with the simulator's GMIN lowered from 1e-12 to 1e-15 S settled in 62.2 us at 290.8 mV, so the result does not rest on that conductance (a scratch configuration that adds the option to signoff/topcsa.toml, not kept).
