@@ -57,8 +57,9 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
        back. A start-up bench at 0 pF would have passed.
      - high
      - With negative charge the input starts low and Mf charges it at full current. The start-up row runs at 5 and
-       10 pF, and the datasheet gives the least leakage.
-     - Row startup at cdet 5 and 10 pF.
+       10 pF, and the datasheet gives start-up against the leakage.
+     - Row startup at cdet 5 and 10 pF, and ``make least-leakage`` (the datasheet's leakage table), which settles at
+       tt and ss_cold at every leakage from 1 nA down to none.
    * - R8
      - A 300 mV level from 10 uA in res_high_po, with the copies' leakage through R1, reached 372 mV at ss_hot.
      - medium

@@ -111,3 +111,10 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 - The CSA's noise fit weighted every frequency alike, and its share of the ENC at 5 pF came out 4.7% low, because the form misses by up to 12% near 250 kHz where the shaper passes most. The fit is weighted by the shaper's |H|^2 df, which leaves -0.6% at 5 pF and +1.8% and -2.3% at 0 and 10 pF, and the model reads 183.6 e- at tt against 183.9 e- (doc/enc_cdet.md).
 - The polynomial fits of the blocks' transfers were ill-conditioned with s in rad/s up to the cube, and the noise fits with columns nine decades apart. The powers are taken of s over the band's top, and each column is scaled to unit length before the solver.
 - The first slip planted for the model, the biquad's peaking bus reversed, left the tester unable to trim (its search refused a peaking time that fell from code 1 to 2), so the model bench would have crashed rather than missed its row. The planted slip reverses the output pole's bus, which trims at every corner and moves the transistors' peak by 8 to 10%, and the model row misses by 9.4% at tt and 5.2% at ff_hot (model bench on the patched copy).
+
+## Datasheet runs
+
+- The pad diode in the benches was given area=25e-12 and perim=20e-6, but the kit's diode model takes um2 and um, so the simulated pad had 7e-22 F in place of 23 fF, and every figure up to the second cut left it out. The fixture and the CSA loop bench now give area=25 and perim=20 (a one-diode AC run at tt gives 23.2 fF at 1.1 V), and the figures of the datasheet and the README come from runs with it.
+- The trimmed gain of detector charge is about 6% under that of test charge at tt (9.4 against 10.0 mV/fC at codes 3 and 1), because the extracted Ctest gains its units' plate fringe and some wiring to the input while the schematic C1 gains nothing. The tester trims on test charge, so the detector gain is trimmed low by that ratio. C1 will gain a like fringe once the PZ stage is drawn.
+- The peaking code moves the gain by up to 13% from code 0 to 7 at gain code 0 (trim sweep at tt), because Ra scales with the peaking code and the gain segments do not. The tester trims the peaking time first, so the gain search sees the final Ra.
+- The start-up bench settles at every leakage from 1 nA down to none (62 to 70 us at tt, 188 to 189 us at ss_cold), so start-up sets no least leakage, against the plan's expectation that the input has no DC point without leakage. Mf then carries only the input's junction currents at almost no drain-source voltage, and its copies are no longer matched to it, so every other row is held at 1 nA.
