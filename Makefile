@@ -124,13 +124,12 @@ plots: netlist model layout-plot
 datasheet-table:
 	python3 -m topcsa.datasheet build/signoff/topcsa/spec --update doc/datasheet.md
 
-# Start-up at 5 pF with the detector leakage stepped down, one run at a time.
-LEAKAGES := 1e-9 1e-10 3e-11 1e-11 1e-12 0
+# Start-up at 5 pF with the detector leakage stepped down, at tt and ss_cold
+LEAKAGE_RUN := signoff sim signoff/topcsa.toml startup --corner tt,ss_cold --samples 0 --at cdet=5e-12 --at ileak=1e-9,1e-10,3e-11,1e-11,1e-12,0
 
 least-leakage: netlist model layout
-	@for corner in tt ss_cold; do for leakage in $(LEAKAGES); do \
-	  signoff sim signoff/topcsa.toml startup --corner $$corner --samples 0 --at cdet=5e-12 --at ileak=$$leakage | grep '^startup' || exit 1; \
-	done; done
+	@mkdir -p build
+	$(LEAKAGE_RUN) > build/least_leakage.log; status=$$?; grep '^startup' build/least_leakage.log; exit $$status
 
 clean:
 	rm -rf build

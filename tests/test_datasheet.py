@@ -166,3 +166,13 @@ def test_runs_of_several_folders_are_listed(tmp_path, capsys):
     assert "- `signoff sim a`\n- `signoff sim b`" in text
     assert datasheet.main([str(first), str(second), "--command", "signoff sim a"]) == 1
     assert "2 folders" in capsys.readouterr().err
+
+
+def test_model_row_says_it_is_the_model():
+    config = {"corners": ["tt"], "layouts": ["csa"],
+              "rows": [{"name": "model", "figure": "model.peak_error_pct", "max": 2.0, "unit": "%"},
+                       {"name": "enc", "figure": "noise.enc_e", "max": 250, "unit": "e-"}]}
+    values = {"model": [(0.8, "tt", "schematic")], "enc": [(184.0, "tt", "schematic")]}
+    lines = datasheet.table(config, values, {"model": ["met on the schematic"], "enc": ["met on the schematic"]})
+    assert "| model against extracted CSA | met |" in lines[2]
+    assert "| extracted CSA | met |" in lines[3] and "model against" not in lines[3]

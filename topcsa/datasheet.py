@@ -230,6 +230,8 @@ def table(config, values, verdicts, schematic=False):
         by_corner = {corner: [entry for entry in entries if parse_where(entry[1])[0] == corner] for corner in held}
         cells = [corner_cell(row, by_corner[corner]) if corner in held else "n/a" for corner in corners]
         netlist = netlist_text({entry[2] for entry in entries}, config["layouts"], schematic)
+        if row["figure"].split(".")[0] == "model" and entries:
+            netlist = f"model against {netlist}"
         name = row["name"] + " (stretch)" * bool(row.get("stretch"))
         status = status_text(row, by_corner, verdicts.get(row["name"], []))
         lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | " + " | ".join(cells) + f" | {netlist} | {status} |")

@@ -2,7 +2,7 @@
 
 topcsa is a trimmed charge-sensitive amplifier and shaper channel in SKY130, built as a hard macro for multichannel readout chips of pixelated X-ray and gamma detectors. It reads negative charge (electrons collected at the pixel anode) from a 5 pF detector with 1 nA of leakage, and gives a unipolar semi-Gaussian pulse on a 300 mV baseline at 10 mV/fC, with 1.00 us peaking time, into a 2 pF sampling load. Its main figure is an ENC of 250 e- rms or less at 5 pF and 1 us. A 3-bit code trims the gain and another the peaking time, and a test capacitor injects charge on command.
 
-The design is the second cut, with transistors at every block. The CSA is drawn in Magic, and every channel figure below comes from the schematic netlists of the other blocks with the CSA extracted from its layout.
+The design is the second cut, with transistors at every block. The CSA is drawn in Magic, and every channel figure below comes from the schematic netlists of the other blocks with the CSA extracted from its layout. A Verilog-A model of the channel (model/topcsa.va, compiled by OpenVAF) takes its parameters from block runs at each corner and gives the records that are too long for CI. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -43,36 +43,38 @@ At tt the channel draws 903 uA (power bench, extracted CSA), of which the CSA ta
 
 ## Results
 
-Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from `signoff run signoff/topcsa.toml` in CI's run of the second cut, with the CSA extracted from its layout (capacitance only) and the other blocks as schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
+Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from `signoff run signoff/topcsa.toml` (SIGNOFF PASS) on the final commit of the second cut, with the CSA extracted from its layout (capacitance only) and the other blocks as schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
 
 | Row | Limit | Value | At | Netlist | Status |
 |---|---|---|---|---|---|
-| enc | at most 250 e- | 204.7 e- (tt 183.9) | ss_hot | extracted CSA | met |
+| enc | at most 250 e- | 205.3 e- (tt 184.0) | ss_hot | extracted CSA | met |
 | gain | 9.7 to 10.3 mV/fC | 9.71 mV/fC | ss_hot | extracted CSA | met |
-| gain_mismatch | 9.7 to 10.3 mV/fC | 9.94 to 10.05 mV/fC | tt, 10 seeds | extracted CSA | met |
+| gain_mismatch | 9.7 to 10.3 mV/fC | 9.94 to 10.04 mV/fC | tt, 10 seeds | extracted CSA | met |
 | peaking | 0.90 to 1.10 us | 1.063 us | ss_hot | extracted CSA | met |
-| peaking_mismatch | 0.90 to 1.10 us | 0.990 to 1.005 us | tt, 10 seeds | extracted CSA | met |
+| peaking_mismatch | 0.90 to 1.10 us | 0.991 to 1.005 us | tt, 10 seeds | extracted CSA | met |
 | inl | at most 1% | 0.34% | ff_hot | extracted CSA | met |
-| undershoot | at most 1% | 0.0015% | ss_cold | extracted CSA | met |
+| undershoot | at most 1% | 0.0014% | ss_cold | extracted CSA | met |
 | undershoot_mismatch | at most 1% | 0 in every seed | tt, 10 seeds | extracted CSA | met |
-| csa_pm | at least 55 deg | 64.0 deg | ss_cold, 0 pF | extracted CSA | met |
+| csa_pm | at least 55 deg | 64.2 deg | ss_cold, 0 pF | extracted CSA | met |
 | power | at most 2.0 mW | 1.63 mW | tt | extracted CSA | met |
-| function_tt | 450 to 550 mV | 519.8 mV | tt | extracted CSA | met |
-| function | 350 to 650 mV | 508.5 to 519.8 mV | tt | extracted CSA | met |
-| function_baseline | 240 to 360 mV | 327.1 mV | ff_hot | extracted CSA | met |
+| function_tt | 450 to 550 mV | 519.7 mV | tt | extracted CSA | met |
+| function | 350 to 650 mV | 508.4 to 519.7 mV | ff_hot, tt | extracted CSA | met |
+| function_baseline | 240 to 360 mV | 327.3 mV | ff_hot | extracted CSA | met |
 | shaper_pm | at least 45 deg | 54.4 deg | tt | extracted CSA | met |
-| startup | at most 1000 us | 210 us | ss_hot, 10 pF | extracted CSA | met |
-| model | at most 2% | no bench yet | | | pending |
-| csa_gm (own row) | at least 10 dB | 24.8 dB | tt, 0 pF | extracted CSA | met |
+| startup | at most 1000 us | 205 us | ss_hot, 10 pF | extracted CSA | met |
+| model | at most 2% | 1.50% | ff_hot | model against extracted CSA | met |
+| csa_gm (own row) | at least 10 dB | 25.0 dB | tt, 0 pF | extracted CSA | met |
 | shaper_gm (own row) | at least 10 dB | 10.9 dB | ss_cold | extracted CSA | met |
-| enc_stretch (stretch) | at most 180 e- | 183.9 e- (179.0 on the CSA's schematic) | tt | extracted CSA | missed |
+| enc_stretch (stretch) | at most 180 e- | 184.0 e- (179.0 on the CSA's schematic) | tt | extracted CSA | missed |
 | baseline_mismatch (stretch) | at most 20 mV | 10.6 mV | tt, 10 seeds | extracted CSA | met |
 
-The drawn CSA alone is signed off by `signoff run signoff/csa.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and csa_pm of 64.0 deg or more on the extracted block with the PZ stage as its load (ss_cold, 0 pF), with a planted open in the MIM array caught by LVS.
+The same run plants two circuit faults in copies of the project and sees each caught: the OTA's Miller capacitor on the wrong node (tests/faults/ota_miller_on_first.patch) fails shaper_pm, and the output pole's trim bus wired in reverse bit order in the channel (tests/faults/outpole_ptrim_reversed.patch) fails the model row, because the model's block runs drive the output pole's own pins.
 
-The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the figure from 0.1 Hz beside it (184.8 e- at tt against 183.9). It adds the shot noise that the kit's models leave out of the subthreshold reset device and its copies, measured on Mf alone at each corner. With the CSA's schematic at tt (`make noise-breakdown` before the layout), the CSA gives 132 e- of the total, the detector's leakage 76 e-, the PZ stage 61 e-, the biquad 57 e-, the buffer 39 e- with 8 e- from its output pole, and the bias block 18 e-. The extracted input's wiring adds about 5 e-.
+The drawn CSA alone is signed off by `signoff run signoff/csa.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and csa_pm of 64.2 deg or more on the extracted block with the PZ stage as its load (ss_cold, 0 pF), with a planted open in the MIM array caught by LVS.
 
-The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. Before trim, the test-charge gain at the mid codes spans 10.17 (ff_hot) to 10.40 mV/fC (tt), about 4% high because the input's wiring adds to Ctest, and the peaking time 0.83 (ff_hot) to 1.31 us (ss_hot). The searches end at peaking codes 1 (ss_cold, ss_hot) and 6 (ff_hot), and at gain codes 0 to 2. At ff_hot the gain search reaches its lowest code, with 10.28 mV/fC at 27 C. At ss_hot the held gain loses 2.3% from 27 C to 85 C (9.94 to 9.71 mV/fC), so the gain row has 0.01 mV/fC of margin there. At the 100 fC full scale the detector gain follows C1's absolute value, so the peak (linearity bench, trimmed codes) is 798 mV at ss_hot and 1100 mV at ff_hot. Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us, and the baseline moves 1.6 mV or less during the return.
+The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the figure from 0.1 Hz beside it (185.0 e- at tt against 184.0). It adds the shot noise that the kit's models leave out of the subthreshold reset device and its copies, measured on Mf alone at each corner. With the extracted CSA at tt (`make noise-breakdown`), the CSA gives 136 e- of the total, the detector's leakage 76 e-, the PZ stage 65 e-, the biquad 59 e-, the buffer 40 e- with 8 e- from its output pole, and the bias block 19 e-. The Verilog-A model gives the ENC against detector capacitance from 1 to 20 pF at tt and ss_hot (`make enc-cdet`, doc/enc_cdet.md): 183.8 e- at 5 pF and tt against the transistors' 184.0 e-, and 250 e- is reached near 12 pF at tt and 9 pF at ss_hot. Its linearity in 1 fC steps at tt is in doc/linearity.md (`make linearity-record`).
+
+The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. Before trim, the test-charge gain at the mid codes spans 10.17 (ff_hot) to 10.39 mV/fC (tt), about 4% high because the input's wiring adds to Ctest, and the peaking time 0.83 (ff_hot) to 1.31 us (ss_hot). The searches end at peaking codes 1 (ss_cold, ss_hot) and 6 (ff_hot), and at gain codes 0 to 2. At ff_hot the gain search reaches its lowest code, with 10.27 mV/fC at 27 C. At ss_hot the held gain loses 2.3% from 27 C to 85 C (9.94 to 9.71 mV/fC), so the gain row has 0.01 mV/fC of margin there. At the 100 fC full scale the detector gain follows C1's absolute value, so the peak (linearity bench, trimmed codes) is 798 mV at ss_hot and 1100 mV at ff_hot. Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us, and the baseline moves 1.6 mV or less during the return. Raising tp_en with vtp at rest moves the output by 0.05 mV or less (pulse bench).
 
 The crossings that the ranges allow (sf and fs at 27 C, ff at 1.71 V and 85 C, ss at 1.89 V and -40 C, and the passives against the transistors) are run outside CI by `make crossings`, with a run that moves vg1 by +/-50 mV, and recorded in doc/crossings.md. The PZ copy ratio over 100 seeds is recorded in doc/copy_ratio.md (`make copy-ratio`, on the CSA's schematic). The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 
@@ -82,7 +84,7 @@ layout/csa.tcl draws the CSA in Magic from the kit's device generators, joined b
 
 ## Building and running
 
-The project needs the SKY130 PDK under $PDK_ROOT, ngspice, xschem, Magic, KLayout, Python 3 with numpy, and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list.
+The project needs the SKY130 PDK under $PDK_ROOT, ngspice, OpenVAF, xschem, Magic, KLayout, Python 3 with numpy (and matplotlib for the plots), and the sign-off command `signoff`, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on the pending list.
 
 Build the netlists and run the channel's pulse bench at tt:
 
@@ -96,7 +98,7 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` calls this after ins
 make test
 ```
 
-Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make copy-ratio` (100 seeds of the PZ copy ratio) and `make crossings` (the crossing corners and the vg1 shift). The design runs take `CORNER=ss_hot` for another corner.
+Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make copy-ratio` (100 seeds of the PZ copy ratio) `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 
 ## Layout of the project
 
@@ -105,9 +107,10 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 | xschem/ | leaf schematics and their symbols |
 | layout/ | the Magic script that draws the CSA, and the script that plots it |
 | spice/ | stage and channel netlists above the leaves |
+| model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the channel fixture (detector, pad, pins, load) |
-| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements |
+| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots |
 | signoff/ | configurations, the locked limits, pending list |
 | crossings/ | the crossing corners and the vg1 shift run, outside CI |
-| tests/ | pytest, with tests/cases for the inputs that the tests write |
-| doc/ | design review table, design notes, attempts, crossing and copy-ratio records |
+| tests/ | pytest, with tests/cases for the inputs that the tests write and tests/faults for the planted faults |
+| doc/ | datasheet, design review table, design notes, attempts, crossing, copy-ratio and model records, plots |
