@@ -73,6 +73,11 @@ def test_csa_noise_fit_recovers_its_terms_and_the_input_capacitance():
     assert fitted["en_flicker"] == pytest.approx(1e-15, rel=0.05)
 
 
+def test_csa_noise_fit_refuses_an_input_capacitance_at_the_edge():
+    with pytest.raises(model.ModelError, match="edge of its range"):
+        model.fit_csa_noise(FREQUENCY, csa_spectra(1e-27, 1e-18, 0, 500e-12))
+
+
 def test_csa_noise_fit_needs_three_capacitances():
     spectra = csa_spectra(1e-27, 1e-18, 0, 3e-12)
     spectra.pop(0.0)

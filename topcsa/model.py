@@ -154,7 +154,7 @@ def band_mean(frequency, values, band):
 
 def fit_single_pole(frequency, transfer, band):
     """Gain and time constant of h = gain / (1 + j w tau), fitted to 1/h over the band."""
-    (constant, slope), = [fit_inverse_polynomial(frequency, transfer, band, 1)]
+    constant, slope = fit_inverse_polynomial(frequency, transfer, band, 1)
     return 1 / constant, slope / constant
 
 
@@ -234,7 +234,8 @@ def fit_csa_noise(frequency, spectra, weight=None):
     example the shaper's |H|^2 df), times its own share of the spectrum's weighted sum, or equally where none is given."""
     if len(spectra) < 3:
         raise ModelError("the CSA's noise fit needs spectra at three or more detector capacitances")
-    weight = np.ones_like(frequency) if weight is None else np.asarray(weight, float)
+    weighted = weight is not None
+    weight = np.asarray(weight, float) if weighted else np.ones_like(frequency)
     if weight.shape != np.shape(frequency) or np.any(weight < 0) or not np.any(weight > 0):
         raise ModelError("the noise fit's weights do not match its frequencies")
 
@@ -243,7 +244,7 @@ def fit_csa_noise(frequency, spectra, weight=None):
         for cdet, density in spectra.items():
             chosen = (frequency >= NOISE_BAND[0]) & (frequency <= NOISE_BAND[1])
             band, values = _band(frequency, density, NOISE_BAND)
-            share = np.sqrt(weight[chosen] * values ** 2)
+            share = np.sqrt(weight[chosen] * values ** 2) if weighted else np.ones_like(band)
             share = share / np.sqrt(np.sum(share ** 2))
             omega_c = (2 * math.pi * band * (cdet + c0)) ** 2
             rows.append(np.column_stack([np.ones_like(band), omega_c, omega_c / band]) / values[:, None] ** 2 * share[:, None])
@@ -256,9 +257,9 @@ def fit_csa_noise(frequency, spectra, weight=None):
     grid = np.geomspace(0.1e-12, 100e-12, 61)
     best = min(grid, key=lambda c0: solve(c0)[0])
     fine = np.geomspace(best / 1.13, best * 1.13, 41)
+    if best in (grid[0], grid[-1]):
+        raise ModelError(f"the input capacitance fits at the edge of its range ({best:.4g} F)")
     c0 = float(min(fine, key=lambda value: solve(value)[0]))
-    if c0 in (grid[0], grid[-1]):
-        raise ModelError(f"the input capacitance fits at the edge of its range ({c0:.4g} F)")
     residual, (parallel, white, flicker) = solve(c0)
     return {"c0": c0, "parallel": float(parallel), "en_white": float(white), "en_flicker": float(flicker),
             "residual": residual}
