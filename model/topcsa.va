@@ -73,9 +73,10 @@ module topcsa_model(in, out, vdd, vss);
 
     analog begin
         // CODE TABLE
-        // The peaking code scales every resistor of the shaper alike, and the gain code adds segments to ra.
+        // The peaking code scales every resistor of the shaper alike, and each set bit of the gain code shorts its
+        // segments in series with ra.
         scale = (peak_base + peak_step * ptrim) / (peak_base + 3 * peak_step);
-        gain_code = (rb * scale / (ra * scale + rg_step * gtrim)) / (rb / (ra + 3 * rg_step));
+        gain_code = (rb * scale / (ra * scale + rg_step * (7 - gtrim))) / (rb / (ra + 4 * rg_step));
         wu = 2 * `M_PI * gbw;
         w_pair = 2 * `M_PI * f_pair / scale;
 

@@ -141,7 +141,9 @@ def test_code_table():
     assert model.code_scale(0) == pytest.approx(0.64)
     assert model.code_scale(7) == pytest.approx(1.48)
     assert model.gain_code(3, 3) == pytest.approx(1.0)
-    assert model.gain_code(3, 0) > 1 > model.gain_code(3, 7)
+    assert model.gain_code(3, 7) > 1 > model.gain_code(3, 0)
+    # One more set bit shorts one 287 ohm segment of Ra's 11.53 k at code 3
+    assert model.gain_code(3, 4) == pytest.approx((11530 + 4 * 287) / (11530 + 3 * 287), rel=1e-9)
     assert model.gain_code(0, 3) < 1
 
 

@@ -310,9 +310,9 @@ def code_scale(ptrim):
 
 
 def gain_code(ptrim, gtrim):
-    """The biquad's gain at these codes over that at codes 3 and 3."""
+    """The biquad's gain at these codes over that at codes 3 and 3. A set bit of the gain code shorts its segments."""
     scale = code_scale(ptrim)
-    return (RB * scale / (RA * scale + RG_STEP * gtrim)) / (RB / (RA + 3 * RG_STEP))
+    return (RB * scale / (RA * scale + RG_STEP * (7 - gtrim))) / (RB / (RA + 4 * RG_STEP))
 
 
 # PARAMETERS

@@ -110,6 +110,7 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 - With the shaper's noise as one current at pz, white, 1/f and rising with f^2, the model's ENC at 5 pF was 164 e- against the transistors' 184 e- at tt. Referred back to pz, the biquad's and the buffer's noise rises much faster than f^2 above 1 MHz, and the fit missed it. Each later stage now has its own input noise, fitted so that the model's output noise follows the shaper block's, and the model read 177 e-.
 - The CSA's noise fit weighted every frequency alike, and its share of the ENC at 5 pF came out 4.7% low, because the form misses by up to 12% near 250 kHz where the shaper passes most. The fit is weighted by the shaper's |H|^2 df, which leaves -0.6% at 5 pF and +1.8% and -2.3% at 0 and 10 pF, and the model reads 183.6 e- at tt against 183.9 e- (doc/enc_cdet.md).
 - The polynomial fits of the blocks' transfers were ill-conditioned with s in rad/s up to the cube, and the noise fits with columns nine decades apart. The powers are taken of s over the band's top, and each column is scaled to unit length before the solver.
+- The model's gain code first added segments to Ra as the code rose, the reverse of the circuit, where a set bit closes its switch and shorts them. The model bench fits and compares at the same codes, so the bench could not see it. The code now shorts the segments, and ``tests/test_model.py`` checks one step against the 287 ohm LSB.
 - The first slip planted for the model, the biquad's peaking bus reversed, left the tester unable to trim (its search refused a peaking time that fell from code 1 to 2), so the model bench would have crashed rather than missed its row. The planted slip reverses the output pole's bus, which trims at every corner and moves the transistors' peak by 8 to 10%, and the model row misses by 9.4% at tt and 5.2% at ff_hot (model bench on the patched copy).
 
 ## Datasheet runs
