@@ -54,10 +54,11 @@ rbench vbias ib 10meg
 cdet in vss {{cdet}}
 ileak in vss {{ileak}}
 iac in vss dc 0 ac 1
-cwin in vss 200f
+cwin in vss 200f  $ route from pad to CSA, estimated as in the channel
 {shot}
 
 * PZ NODE HELD, ITS CURRENT SENSED
+* The held node stands for the PZ stage's virtual ground, so that the CSA's output current is read directly.
 vpz pz 0 {{vdd/2}}
 hpz pzsense 0 vpz 1
 
@@ -106,7 +107,7 @@ rg2 g2s gtrim2 1k
 * Cpz's 419 units of about 50 fF return to a held node, and the copies' 40 nA enter pz as DC.
 vcpz cpzref 0 {{vdd/2}}
 cpz pz cpzref 21p
-cwpz pz vss 300f
+cwpz pz vss 300f  $ route from CSA to PZ stage, estimated as in the channel
 icopies 0 pz {copies_current}
 iq 0 pz dc 0 ac 1
 
@@ -115,7 +116,7 @@ xpz pz v1 vg1 ptrim2 ptrim1 ptrim0 ib_ota1 vdd vss pzstage
 xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib_ota2 vdd vss biquad
 xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
 xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
-cload out vss 2p
+cload out vss 2p  $ sampling load
 .end
 """
 
