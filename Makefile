@@ -7,7 +7,7 @@ CORNER ?= tt
 
 MODEL := build/model/topcsa.osdi
 
-.PHONY: all model netlist layout layout-plot test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings enc-cdet linearity-record plots datasheet-table least-leakage clean
+.PHONY: all model netlist layout layout-plot nodesets test pytest signoff pulse noise-breakdown reset-device loop-steps trim-sweep copy-ratio sizing crossings enc-cdet linearity-record plots datasheet-table least-leakage clean
 
 all: netlist model
 
@@ -56,19 +56,19 @@ signoff: netlist model layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # DESIGN RUNS
-pulse: netlist
+pulse: netlist layout
 	signoff sim signoff/topcsa.toml pulse --corner $(CORNER)
 
-noise-breakdown: netlist
+noise-breakdown: netlist layout
 	signoff sim signoff/topcsa.toml noise_breakdown --corner $(CORNER)
 
 reset-device: netlist
 	python3 -m topcsa.noise --reset-device --netlist build/xschem/csa.spice --folder build/reset_device
 
-loop-steps: netlist
+loop-steps: netlist layout
 	signoff sim signoff/topcsa.toml loop_steps --corner $(CORNER) --samples 0
 
-trim-sweep: netlist
+trim-sweep: netlist layout
 	signoff sim signoff/topcsa.toml trim_sweep --corner $(CORNER)
 
 # 100 fixed mismatch seeds of the PZ copy ratio at tt, summarized in doc/copy_ratio.md
@@ -81,8 +81,15 @@ copy-ratio: netlist
 sizing:
 	python3 -m topcsa.sizing
 
+# Nodesets of the channel's blocks, from the operating point at ss_cold. Rerun after a change that moves a level.
+LEVELS_RUN := signoff sim signoff/topcsa.toml levels --corner ss_cold --samples 0
+
+nodesets: netlist layout
+	$(LEVELS_RUN)
+	python3 -m topcsa.nodesets build/signoff/topcsa.sim.levels/spec/levels/ss_cold --write --command "make nodesets"
+
 # RECORDS OUTSIDE CI
-crossings: netlist
+crossings: netlist layout
 	python3 crossings/run.py
 
 # Model records. The worst corner for noise is ss_hot. The runs go first and the record is written after them
@@ -112,7 +119,7 @@ NOISE_RUN := signoff sim signoff/topcsa.toml noise_breakdown --corner tt --sampl
 TRIM_RUN := signoff sim signoff/topcsa.toml trim_sweep --corner tt --samples 0
 RUNS := build/signoff/topcsa.sim
 
-plots: netlist model layout-plot
+plots: netlist layout layout-plot
 	$(PULSES_RUN)
 	python3 -m topcsa.plots pulses $(RUNS).detector_pulses/spec/detector_pulses/tt doc/plots/pulses.png --command "$(PULSES_RUN)"
 	$(NOISE_RUN)
@@ -127,7 +134,7 @@ datasheet-table:
 # Start-up at 5 pF with the detector leakage stepped down, at tt and ss_cold
 LEAKAGE_RUN := signoff sim signoff/topcsa.toml startup --corner tt,ss_cold --samples 0 --at cdet=5e-12 --at ileak=1e-9,1e-10,3e-11,1e-11,1e-12,0
 
-least-leakage: netlist model layout
+least-leakage: netlist layout
 	@mkdir -p build
 	$(LEAKAGE_RUN) > build/least_leakage.log; status=$$?; grep '^startup' build/least_leakage.log; exit $$status
 

@@ -5,7 +5,7 @@
 .include build/xschem/trimswb.spice
 .include spice/pzstage.spice
 
-.param vdd=1.8 cdet=5p ileak=1n inject=0
+.param vdd=1.8 cdet=5p ileak=1n
 
 * SUPPLIES AND BENCH CURRENT
 vvdd vdd 0 {vdd}
@@ -37,16 +37,22 @@ cwpz pz vss 300f
 rota2 ib_ota2 vss 100k
 rbuf ib_buf vss 100k
 
+* NODESETS
+* The blocks' levels as the channel has them, so the operating point converges at once
+.include spice/nodesets/csa.spice
+.include spice/nodesets/bias.spice
+
 * PROBE
-vprobe ing in dc 0 ac {1-inject}
-iprobe 0 ing dc 0 ac {inject}
+* The current injection is switched on by alter, which keeps the circuit, so the deck is parsed once.
+vprobe ing in dc 0 ac 1
+iprobe 0 ing dc 0 ac 0
 
 .control
 save v(in) v(ing) i(vprobe)
 ac dec 40 10m 10g
 let tvolt = -v(in)/v(ing)
-alterparam inject=1
-reset
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 40 10m 10g
 let tcur = i(vprobe)/(1-i(vprobe))
 let loop = (ac1.tvolt*tcur-1)/(ac1.tvolt+tcur+2)

@@ -15,17 +15,23 @@ xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
 cwpz pz vss 300f
 
+* NODESETS
+* The blocks' levels as topcsa has them, so the operating point converges at once
+.include spice/nodesets/csa.spice
+.include spice/nodesets/bias.spice
+.include spice/nodesets/buffer.spice
+
 * PROBE
-.param inject=0
-vprobe ing in dc 0 ac {1-inject}
-iprobe 0 ing dc 0 ac {inject}
+* The current injection is switched on by alter, which keeps the circuit, so the deck is parsed once.
+vprobe ing in dc 0 ac 1
+iprobe 0 ing dc 0 ac 0
 
 .control
 save v(in) v(ing) i(vprobe)
 ac dec 40 10m 10g
 let tvolt = -v(in)/v(ing)
-alterparam inject=1
-reset
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 40 10m 10g
 let tcur = i(vprobe)/(1-i(vprobe))
 let loop = (ac1.tvolt*tcur-1)/(ac1.tvolt+tcur+2)

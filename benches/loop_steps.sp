@@ -15,6 +15,12 @@ xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
 cwpz pz vss 300f
 
+* NODESETS
+* The blocks' levels as topcsa has them, so the operating point converges at once
+.include spice/nodesets/csa.spice
+.include spice/nodesets/bias.spice
+.include spice/nodesets/buffer.spice
+
 * STEP INTO PZ
 * A current step into the PZ stage's summing node settles at v1 as -istep R1 through its own loop alone.
 * It starts with the detector's marker, so both steps are timed alike.

@@ -16,16 +16,22 @@ xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
 cwpz pz vss 300f
 
+* NODESETS
+* The blocks' levels as topcsa has them, so the operating point converges at once
+.include spice/nodesets/csa.spice
+.include spice/nodesets/bias.spice
+.include spice/nodesets/buffer.spice
+
 * PROBES
-.param v1inj=0 i1inj=0 v2inj=0 i2inj=0 v3inj=0 i3inj=0 v4inj=0 i4inj=0
-vprobe1 pzs pz dc 0 ac {v1inj}
-iprobe1 0 pzs dc 0 ac {i1inj}
-vprobe2 sums sum dc 0 ac {v2inj}
-iprobe2 0 sums dc 0 ac {i2inj}
-vprobe3 bn2g bn2 dc 0 ac {v3inj}
-iprobe3 0 bn2g dc 0 ac {i3inj}
-vprobe4 bn1g bn1 dc 0 ac {v4inj}
-iprobe4 0 bn1g dc 0 ac {i4inj}
+* Each injection is switched on by alter, which keeps the circuit, so no run parses the deck again.
+vprobe1 pzs pz dc 0 ac 0
+iprobe1 0 pzs dc 0 ac 0
+vprobe2 sums sum dc 0 ac 0
+iprobe2 0 sums dc 0 ac 0
+vprobe3 bn2g bn2 dc 0 ac 0
+iprobe3 0 bn2g dc 0 ac 0
+vprobe4 bn1g bn1 dc 0 ac 0
+iprobe4 0 bn1g dc 0 ac 0
 
 .control
 save v(pz) v(pzs) i(vprobe1) v(sum) v(sums) i(vprobe2) v(bn2) v(bn2g) i(vprobe3) v(bn1) v(bn1g) i(vprobe4)
@@ -33,13 +39,11 @@ set wr_singlescale
 set wr_vecnames
 
 * OTA1
-alterparam v1inj=1
-reset
+alter @vprobe1[acmag] = 1
 ac dec 40 10m 1g
 let tvolt = -v(pz)/v(pzs)
-alterparam v1inj=0
-alterparam i1inj=1
-reset
+alter @vprobe1[acmag] = 0
+alter @iprobe1[acmag] = 1
 ac dec 40 10m 1g
 let tcur = i(vprobe1)/(1-i(vprobe1))
 let loop = (ac1.tvolt*tcur-1)/(ac1.tvolt+tcur+2)
@@ -48,14 +52,12 @@ let ti = imag(loop)
 wrdata ota1_loop.txt tr ti
 
 * OTA2
-alterparam i1inj=0
-alterparam v2inj=1
-reset
+alter @iprobe1[acmag] = 0
+alter @vprobe2[acmag] = 1
 ac dec 40 10m 1g
 let tvolt = -v(sum)/v(sums)
-alterparam v2inj=0
-alterparam i2inj=1
-reset
+alter @vprobe2[acmag] = 0
+alter @iprobe2[acmag] = 1
 ac dec 40 10m 1g
 let tcur = i(vprobe2)/(1-i(vprobe2))
 let loop = (ac3.tvolt*tcur-1)/(ac3.tvolt+tcur+2)
@@ -64,14 +66,12 @@ let ti = imag(loop)
 wrdata ota2_loop.txt tr ti
 
 * BUFFER OUTPUT AMPLIFIER
-alterparam i2inj=0
-alterparam v3inj=1
-reset
+alter @iprobe2[acmag] = 0
+alter @vprobe3[acmag] = 1
 ac dec 40 10m 1g
 let tvolt = -v(bn2)/v(bn2g)
-alterparam v3inj=0
-alterparam i3inj=1
-reset
+alter @vprobe3[acmag] = 0
+alter @iprobe3[acmag] = 1
 ac dec 40 10m 1g
 let tcur = i(vprobe3)/(1-i(vprobe3))
 let loop = (ac5.tvolt*tcur-1)/(ac5.tvolt+tcur+2)
@@ -80,14 +80,12 @@ let ti = imag(loop)
 wrdata buffer_loop.txt tr ti
 
 * BUFFER REFERENCE AMPLIFIER
-alterparam i3inj=0
-alterparam v4inj=1
-reset
+alter @iprobe3[acmag] = 0
+alter @vprobe4[acmag] = 1
 ac dec 40 10m 1g
 let tvolt = -v(bn1)/v(bn1g)
-alterparam v4inj=0
-alterparam i4inj=1
-reset
+alter @vprobe4[acmag] = 0
+alter @iprobe4[acmag] = 1
 ac dec 40 10m 1g
 let tcur = i(vprobe4)/(1-i(vprobe4))
 let loop = (ac7.tvolt*tcur-1)/(ac7.tvolt+tcur+2)

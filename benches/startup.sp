@@ -8,6 +8,10 @@
 
 xdut vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0 topcsa
 
+* The blocks' nodesets hold the levels at rest. These give the supply-off levels in their place, and of two
+* nodesets on one node the later holds, so they follow the instance.
+.include benches/startup_nodesets.spice
+
 .control
 save v(out)
 tran 100n 1300u

@@ -26,4 +26,11 @@ xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cwin in vss 200f
 cwpz pz vss 300f
 
+* NODESETS
+* Newton's method fails from zero and gmin stepping then takes most of a run's time, so every channel run
+* starts from the levels of the blocks at ss_cold (make nodesets).
+.include spice/nodesets/csa.spice
+.include spice/nodesets/bias.spice
+.include spice/nodesets/buffer.spice
+
 .ends topcsa

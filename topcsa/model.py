@@ -18,6 +18,8 @@ CDETS = (0.0, 5e-12, 10e-12)  # F at the CSA block's input
 CDET = 5e-12
 STAND_IN_COPIES = 40e-9  # A, the copies' current that the shaper block's CSA stand-in puts into pz
 ELECTRON = noise.ELECTRON
+# The stage netlists include their nodesets by paths from the project's root.
+SOURCEPATH = [f"setcs sourcepath = ( $sourcepath {ROOT} )"]
 
 # BANDS OF THE FITS
 # The reset is read well below its 5 kHz corner, Cf and the rise where the 1 us pulse has its weight.
@@ -69,6 +71,7 @@ ven ens 0 0
 ren ens tp_en 1k
 
 xcsa in in pz vo vtp tp_en ib vdd vss csa
+.include "{root}/spice/nodesets/csa.spice"
 .end
 """
 
@@ -117,6 +120,10 @@ xbq v1 v2 vg1 ptrim2 ptrim1 ptrim0 gtrim2 gtrim1 gtrim0 ib_ota2 vdd vss biquad
 xbuf v2 vg1 vbl bufo ib_buf vdd vss bn2 bn2 bn1 bn1 buffer
 xout bufo out ptrim2 ptrim1 ptrim0 vdd vss outpole
 cload out vss 2p  $ sampling load
+
+* NODESETS
+.include "{root}/spice/nodesets/bias.spice"
+.include "{root}/spice/nodesets/buffer.spice"
 .end
 """
 
@@ -435,14 +442,14 @@ def csa_block(folder, header, netlist, missing, copies):
     shot = "\n".join(line for line in noise.SHOT_NOISE.splitlines() if line.startswith(("rshot", "cshot", "rmfshot", "cmfshot", "rpzshot", "cpzshot")))
     Path(folder).mkdir(parents=True, exist_ok=True)
     deck = Path(folder, "csa_block.sp")
-    deck.write_text(CSA_DECK.format(header=header, netlist=netlist, missing=f"{missing:.6g}", copies=f"{copies:.6g}", shot=shot))
+    deck.write_text(CSA_DECK.format(header=header, netlist=netlist, root=ROOT, missing=f"{missing:.6g}", copies=f"{copies:.6g}", shot=shot))
     result = {"rise": {}, "charge_ratio": {}, "noise": {}}
-    with spice.Session(folder, deck, "csa_block.log") as session:
+    with spice.Session(folder, deck, "csa_block.log", SOURCEPATH) as session:
         session.run("op")
         result["vin_rest"] = _value(session.run("print v(in)"), "v(in)")
         for cdet in CDETS:
-            session.run(f"alterparam cdet={cdet}")
-            session.run("reset")
+            # alter keeps the circuit, so the deck is parsed once for the three capacitances.
+            session.run(f"alter cdet = {cdet}")
             session.run("ac dec 10 100 30meg")
             frequency, (pz, feedback) = _complex(session, f"csa_ac_{cdet * 1e12:g}p.txt", ["i(vpz)", "1 / (v(vo) - v(in))"])
             n_cap, tau = fit_single_pole(frequency, pz, RISE_BAND)
@@ -472,7 +479,7 @@ def shaper_block(folder, header, netlist, ptrim, gtrim):
     deck = Path(folder, "shaper_block.sp")
     deck.write_text(SHAPER_DECK.format(header=header, netlist=netlist, root=ROOT, ptrim=ptrim, gtrim=gtrim,
                                        copies_current=f"{STAND_IN_COPIES:g}"))
-    with spice.Session(folder, deck, "shaper_block.log") as session:
+    with spice.Session(folder, deck, "shaper_block.log", SOURCEPATH) as session:
         session.run("op")
         out_rest = _value(session.run("print v(out)"), "v(out)")
         session.run(f"ac {NOISE_SWEEP}")
