@@ -8,7 +8,7 @@ xdut vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0 to
 
 .control
 save i(vvdd) v(vdd) v(ibias)
-tran 10n 10u
+tran 20n 4u
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt i(vvdd) v(vdd) v(ibias)

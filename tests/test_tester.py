@@ -78,3 +78,47 @@ def test_noise_elements_leave_out_their_parts():
               "onoise_total.d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5_id": 0.4, "onoise_total.d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5_rs": 0.01}
     assert noise.elements(totals, 2.0) == {"m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8": 1.5, "r.xdut.xpz.xloop.xr1base.rbody": 1.0, "rshot": 0.5,
                                            "d.xdpad.dsky130_fd_pr__diode_pw2nd_05v5": 0.2}
+
+
+def fake_channel(tmp_path):
+    """A channel whose transients are written from a formula, counting each simulation."""
+    import numpy as np
+
+    channel = tester.Channel.__new__(tester.Channel)
+    channel.folder, channel.count, channel.measured, runs = tmp_path, 0, {}, []
+
+    def set_state(ptrim, gtrim, vdd, temp, detector=False, charge=tester.CHARGE):
+        runs.append((ptrim, gtrim, vdd, temp, detector))
+
+    def transient(name, command, vectors):
+        ptrim, gtrim, vdd, temp, _ = runs[-1]
+        time = np.linspace(0, tester.STOP, 1401)
+        x = np.clip((time - tester.STEP_AT) / (0.5e-6 + 0.05e-6 * ptrim), 0, None)
+        out = 0.3 + (0.5 + 0.01 * gtrim) * (x / 2) ** 2 * np.exp(2 - x)
+        vtp = np.where(time < tester.STEP_AT, vdd, vdd - 0.5)
+        path = tmp_path / name
+        path.write_text("time v(out) v(vtp) v(mark)\n" + "\n".join(f"{t:.9e} {o:.9e} {v:.9e} {float(t >= tester.STEP_AT)}" for t, o, v in zip(time, out, vtp)))
+        return path
+
+    channel.set, channel.transient = set_state, transient
+    return channel, runs
+
+
+def test_a_state_already_measured_is_not_simulated_again(tmp_path):
+    channel, runs = fake_channel(tmp_path)
+    gain, peak_time = channel.measure(3, 2, 1.8, 27.0)
+    assert gain == pytest.approx(1e3 * 0.52 / tester.CHARGE, rel=1e-3)
+    assert peak_time == pytest.approx(2 * 0.65e-6, rel=2e-3)
+    assert channel.measure(3, 2, 1.8, 27.0) == (gain, peak_time) and len(runs) == 1
+    channel.measure(3, 2, 1.71, 27.0)
+    channel.measure(3, 2, 1.8, 85.0)
+    channel.measure(2, 3, 1.8, 27.0)
+    assert len(runs) == 4
+
+
+def test_trim_at_the_trim_conditions_measures_each_state_once(tmp_path):
+    channel, runs = fake_channel(tmp_path)
+    channel.return_shift = lambda *args: (1e-4, 1e3)
+    result = tester.trim(channel, tester.TRIM_VDD, tester.TRIM_TEMP)
+    assert len(runs) == len(set(runs))
+    assert result["gain"] == result["trim_gain"] and result["untrimmed_gain"] == channel.measured[(3, 3, 1.8, 27.0, False)][0]

@@ -50,6 +50,7 @@ class Channel:
         deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, charge=CHARGE, step_at=STEP_AT, extra=extra, instance=instance))
         self.session = spice.Session(self.folder, deck, f"{name}.log", [f"setcs sourcepath = ( $sourcepath {ROOT} )"])
         self.count = 0
+        self.measured = {}
 
     def set(self, ptrim, gtrim, vdd, temp, detector=False, charge=CHARGE):
         """Codes, supply and temperature, and the charge in fC from the test pulse or from the detector."""
@@ -62,14 +63,20 @@ class Channel:
         run(f"option temp={temp}")
 
     def measure(self, ptrim, gtrim, vdd, temp, detector=False):
-        """Gain in mV/fC and peaking time in s of a 50 fC charge at these codes and conditions."""
-        self.set(ptrim, gtrim, vdd, temp, detector)
-        self.count += 1
-        table = self.transient(f"pulse_{self.count}.txt", f"tran 10n {STOP} 0 10n", ["v(out)", "v(vtp)", "v(mark)"])
-        time, columns = measure.read_table(table, ["v(out)", "v(vtp)", "v(mark)"])
-        start = measure.step_time(time, columns["v(mark)"], falling=False) if detector else measure.step_time(time, columns["v(vtp)"])
-        shape = measure.pulse(time, columns["v(out)"], start)
-        return 1e3 * shape["peak"] / CHARGE, shape["peak_time"]
+        """Gain in mV/fC and peaking time in s of a 50 fC charge at these codes and conditions.
+
+        A sample's state is fixed by these alone, so a state already measured is not simulated again.
+        """
+        key = (ptrim, gtrim, vdd, temp, detector)
+        if key not in self.measured:
+            self.set(ptrim, gtrim, vdd, temp, detector)
+            self.count += 1
+            table = self.transient(f"pulse_{self.count}.txt", f"tran 10n {STOP} 0 10n", ["v(out)", "v(vtp)", "v(mark)"])
+            time, columns = measure.read_table(table, ["v(out)", "v(vtp)", "v(mark)"])
+            start = measure.step_time(time, columns["v(mark)"], falling=False) if detector else measure.step_time(time, columns["v(vtp)"])
+            shape = measure.pulse(time, columns["v(out)"], start)
+            self.measured[key] = (1e3 * shape["peak"] / CHARGE, shape["peak_time"])
+        return self.measured[key]
 
     def transient(self, name, command, vectors):
         """Run one transient command and write the vectors to a table in the folder."""
@@ -131,31 +138,22 @@ def search(measure_code, target, codes=CODES, start=MID_CODE):
 def trim_peaking(channel):
     """The peaking code at 27 C and 1.8 V, and the mid-code pulse that the search began with."""
     untrimmed = channel.measure(MID_CODE, MID_CODE, TRIM_VDD, TRIM_TEMP)
-    peaking = {MID_CODE: untrimmed[1]}
-
-    def peaking_at(code):
-        return peaking[code] if code in peaking else channel.measure(code, MID_CODE, TRIM_VDD, TRIM_TEMP)[1]
-
-    ptrim, peaking_seen = search(peaking_at, TARGET_PEAKING)
+    ptrim, peaking_seen = search(lambda code: channel.measure(code, MID_CODE, TRIM_VDD, TRIM_TEMP)[1], TARGET_PEAKING)
     return ptrim, peaking_seen, untrimmed
 
 
 def trim_codes(channel):
     """Peaking and gain codes at 27 C and 1.8 V, peaking first, with what the searches saw."""
-    ptrim, peaking_seen, untrimmed = trim_peaking(channel)
-    gain = {}
-    if ptrim == MID_CODE:
-        gain[MID_CODE] = untrimmed[0]
-
-    def gain_at(code):
-        return gain[code] if code in gain else channel.measure(ptrim, code, TRIM_VDD, TRIM_TEMP)[0]
-
-    gtrim, gain_seen = search(gain_at, TARGET_GAIN)
+    ptrim, peaking_seen, _ = trim_peaking(channel)
+    gtrim, gain_seen = search(lambda code: channel.measure(ptrim, code, TRIM_VDD, TRIM_TEMP)[0], TARGET_GAIN)
     return ptrim, gtrim, peaking_seen, gain_seen
 
 
 def trim(channel, vdd, temp):
-    """Trim at 27 C and 1.8 V, peaking first and then gain, and measure with the codes held at vdd and temp."""
+    """Trim at 27 C and 1.8 V, peaking first and then gain, and measure with the codes held at vdd and temp.
+
+    At 27 C and 1.8 V the held and plain pulses are states that the searches have already measured.
+    """
     ptrim, gtrim, peaking_seen, gain_seen = trim_codes(channel)
     trimmed_here = channel.measure(ptrim, gtrim, TRIM_VDD, TRIM_TEMP)
     held = channel.measure(ptrim, gtrim, vdd, temp)
