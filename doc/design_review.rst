@@ -4,7 +4,9 @@ Design review
 The channel plan was reviewed before design work by reading it against the requirements, with hand and numpy
 arithmetic and no circuit simulation. Each finding below names its failing case, the fix that the plan now carries,
 and the test or run that covers it. A second reading added S1 and S2. A review of the first cut, with short runs of
-its own on the landed netlists, added R10 to R22. Where a run is still to come, the table says so.
+its own on the landed netlists, added R10 to R22. A review of the second cut, with the CSA drawn, found R23 to R34.
+The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. Where a run is
+still to come, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +178,22 @@ its own on the landed netlists, added R10 to R22. Where a run is still to come, 
      - The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the
        figure from 0.1 Hz beside it (enc_0p1hz_e).
      - Row enc.
+   * - R32
+     - Every channel run's operating point failed plain Newton iterations from zero and converged only by gmin
+       stepping (true gmin stepping at tt and ss_cold), about 5 s of a 27 s pulse run at tt. An operating point
+       found by stepping can also land elsewhere.
+     - medium
+     - The blocks carry nodesets at their levels at ss_cold (spice/nodesets/, ``make nodesets``), and the start-up
+       bench those of the supply-off state. reltol is 1e-4, because at 1e-3 Newton's method stopped 0.45 mV from
+       the operating point along the reset's slow mode and the channel drifted through the transients. The
+       operating point and every trimmed code at tt and ss_hot are the same, and 111 of 118 row figures agree
+       within 0.1%. The other seven moved by the earlier runs' own numerical error (start-up at ss_hot,
+       undershoot of three seeds) or within the model figure's resolution, as runs at reltol 1e-5 show.
+     - ``tests/test_nodesets.py::test_the_channel_converges_at_once_at_tt`` (levels bench at tt, both of its
+       operating points), and the stepping column of doc/ci_time.md for every run of ``signoff run``.
+   * - R33
+     - In a fresh clone with an empty HOME, the README's first command stopped at once, because the design targets
+       depended on the netlists alone and signoff found no layout of the CSA.
+     - medium
+     - Each design target depends on what it simulates, the layout among them.
+     - ``.ci/run`` runs the README's first command, read from the README itself, before anything else is built.

@@ -92,13 +92,15 @@ Build the netlists and run the channel's pulse bench at tt:
 python3 -m pip install numpy pytest && make pulse
 ```
 
-Run the tests and the whole sign-off, as CI does (`.ci/run` calls this after installing what it uses):
+Run the tests and the whole sign-off, as CI does (`.ci/run` runs the first command above, installs what the project uses, and then calls this):
 
 ```
 make test
 ```
 
-Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make copy-ratio` (100 seeds of the PZ copy ratio) `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
+`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took WALLTIME on 8 cores. Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run needs gmin stepping, and both configurations set reltol to 1e-4, at which the operating point lands within 2 uV of its solution. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
+
+Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 
 ## Layout of the project
 
@@ -106,7 +108,7 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 |---|---|
 | xschem/ | leaf schematics and their symbols |
 | layout/ | the Magic script that draws the CSA, and the script that plots it |
-| spice/ | stage and channel netlists above the leaves |
+| spice/ | stage and channel netlists above the leaves, and the blocks' nodesets (generated) |
 | model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the channel fixture (detector, pad, pins, load) |
 | topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots |
