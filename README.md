@@ -43,7 +43,7 @@ At tt the channel draws 903 uA (power bench, extracted CSA), of which the CSA ta
 
 ## Results
 
-Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from `signoff run signoff/topcsa.toml` (SIGNOFF PASS) on the final commit of the second cut, with the CSA extracted from its layout (capacitance only) and the other blocks as schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
+Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from the `signoff run signoff/topcsa.toml` (SIGNOFF PASS) of a clean-clone `.ci/run` on the commit that added the blocks' nodesets, with the CSA extracted from its layout (capacitance only) and the other blocks as schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
 
 | Row | Limit | Value | At | Netlist | Status |
 |---|---|---|---|---|---|
@@ -53,16 +53,16 @@ Each value is the worst over the four corners of the specification (tt; ss_cold 
 | peaking | 0.90 to 1.10 us | 1.063 us | ss_hot | extracted CSA | met |
 | peaking_mismatch | 0.90 to 1.10 us | 0.991 to 1.005 us | tt, 10 seeds | extracted CSA | met |
 | inl | at most 1% | 0.34% | ff_hot | extracted CSA | met |
-| undershoot | at most 1% | 0.0014% | ss_cold | extracted CSA | met |
-| undershoot_mismatch | at most 1% | 0 in every seed | tt, 10 seeds | extracted CSA | met |
+| undershoot | at most 1% | 0.0015% | ss_cold | extracted CSA | met |
+| undershoot_mismatch | at most 1% | 0.0006% | tt, 10 seeds | extracted CSA | met |
 | csa_pm | at least 55 deg | 64.2 deg | ss_cold, 0 pF | extracted CSA | met |
 | power | at most 2.0 mW | 1.63 mW | tt | extracted CSA | met |
-| function_tt | 450 to 550 mV | 519.7 mV | tt | extracted CSA | met |
-| function | 350 to 650 mV | 508.4 to 519.7 mV | ff_hot, tt | extracted CSA | met |
+| function_tt | 450 to 550 mV | 519.8 mV | tt | extracted CSA | met |
+| function | 350 to 650 mV | 508.4 to 519.8 mV | ff_hot, tt | extracted CSA | met |
 | function_baseline | 240 to 360 mV | 327.3 mV | ff_hot | extracted CSA | met |
 | shaper_pm | at least 45 deg | 54.4 deg | tt | extracted CSA | met |
-| startup | at most 1000 us | 205 us | ss_hot, 10 pF | extracted CSA | met |
-| model | at most 2% | 1.50% | ff_hot | model against extracted CSA | met |
+| startup | at most 1000 us | 201 us | ss_hot, 10 pF | extracted CSA | met |
+| model | at most 2% | 1.54% | ff_hot | model against extracted CSA | met |
 | csa_gm (own row) | at least 10 dB | 25.0 dB | tt, 0 pF | extracted CSA | met |
 | shaper_gm (own row) | at least 10 dB | 10.9 dB | ss_cold | extracted CSA | met |
 | enc_stretch (stretch) | at most 180 e- | 184.0 e- (179.0 on the CSA's schematic) | tt | extracted CSA | missed |
@@ -98,7 +98,7 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` runs the first comma
 make test
 ```
 
-`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took WALLTIME on 8 cores. Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run needs gmin stepping, and both configurations set reltol to 1e-4, at which the operating point lands within 2 uV of its solution. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
+`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took 8 min 34 s on 8 cores (514 s, against 851 s before the nodesets, doc/ci_time.md). Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run needs gmin stepping, and both configurations set reltol to 1e-4, at which the operating point lands within 2 uV of its solution. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
 
 Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 

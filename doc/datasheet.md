@@ -41,22 +41,22 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_ho
 <!-- BEGIN RESULTS TABLE: make datasheet-table -->
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184 | 167.2 | 205.3 | 196.1 | extracted CSA | met |
-| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 10.01 | 9.826 | 9.712 | 10.21 | extracted CSA | met |
-| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 9.937 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184 | 167.2 | 205.3 | 196 | extracted CSA | met |
+| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 10.01 | 9.827 | 9.713 | 10.22 | extracted CSA | met |
+| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 9.938 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
 | peaking | Peaking time after trim | 0.9 to 1.1 us | 0.9992 | 0.959 | 1.063 | 1.032 | extracted CSA | met |
-| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9909 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1942 | 0.1734 | 0.214 | 0.3397 | extracted CSA | met |
-| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.001446 | 0 | 0.001128 | extracted CSA | met |
-| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9908 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1938 | 0.1731 | 0.212 | 0.34 | extracted CSA | met |
+| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.001507 | 0 | 2.079e-05 | extracted CSA | met |
+| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.0006155 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
 | csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 64.6 (cdet 0.0) | 64.21 (cdet 0.0) | 69.88 (cdet 0.0) | 66.84 (cdet 0.0) | extracted CSA | met |
 | power | Power at typical | at most 2 mW | 1.632 | n/a | n/a | n/a | extracted CSA | met |
-| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.7 | n/a | n/a | n/a | extracted CSA | met |
-| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.7 | 519.1 | 513.2 | 508.4 | extracted CSA | met |
+| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.8 | n/a | n/a | n/a | extracted CSA | met |
+| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.8 | 519.1 | 513.2 | 508.4 | extracted CSA | met |
 | function_baseline | Output baseline, mid codes | 240 to 360 mV | 304.8 | 288.5 | 292.7 | 327.3 | extracted CSA | met |
-| shaper_pm | Least phase margin of the shaper and buffer loops | at least 45 deg | 54.44 | 57.47 | 55.88 | 56.42 | extracted CSA | met |
-| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 69.52 (cdet 1e-11) | 199 (cdet 1e-11) | 204.5 (cdet 1e-11) | 158.6 (cdet 1e-11) | extracted CSA | met |
-| model | Model against transistors, peak at 50 fC | at most 2% | 0.7996 | 0.4416 | 0.3043 | 1.505 | model against extracted CSA | met |
+| shaper_pm | Least phase margin of the shaper and buffer loops | at least 45 deg | 54.44 | 57.46 | 55.88 | 56.42 | extracted CSA | met |
+| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 69.46 (cdet 1e-11) | 199 (cdet 1e-11) | 201.1 (cdet 1e-11) | 158.5 (cdet 1e-11) | extracted CSA | met |
+| model | Model against transistors, peak at 50 fC | at most 2% | 0.8822 | 0.3709 | 0.2559 | 1.544 | model against extracted CSA | met |
 | enc_stretch (stretch) | ENC at typical, stretch | at most 180 e- | 184 | n/a | n/a | n/a | extracted CSA | missed (stretch) |
 | baseline_mismatch (stretch) | Untrimmed baseline offset from 300 mV, ten mismatch seeds | at most 20 mV | 10.57 (seed 8 of 10) | n/a | n/a | n/a | extracted CSA | met (stretch) |
 | csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 25.03 (cdet 0.0) | 26.93 (cdet 0.0) | 28.29 (cdet 0.0) | 25.41 (cdet 0.0) | extracted CSA | met |
