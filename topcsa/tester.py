@@ -65,7 +65,8 @@ class Channel:
     def measure(self, ptrim, gtrim, vdd, temp, detector=False):
         """Gain in mV/fC and peaking time in s of a 50 fC charge at these codes and conditions.
 
-        A sample's state is fixed by these alone, so a state already measured is not simulated again.
+        A sample's state is fixed by these alone while no other parameter is left altered, so a state already
+        measured is not simulated again.
         """
         key = (ptrim, gtrim, vdd, temp, detector)
         if key not in self.measured:

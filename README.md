@@ -111,7 +111,7 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 | spice/ | stage and channel netlists above the leaves, and the blocks' nodesets (generated) |
 | model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the channel fixture (detector, pad, pins, load) |
-| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots |
+| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots, nodesets, CI time record |
 | signoff/ | configurations, the locked limits, pending list |
 | crossings/ | the crossing corners and the vg1 shift run, outside CI |
 | tests/ | pytest, with tests/cases for the inputs that the tests write and tests/faults for the planted faults |
