@@ -98,7 +98,7 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` runs the first comma
 make test
 ```
 
-`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took 8 min 34 s on 8 cores (514 s, against 851 s before the nodesets, doc/ci_time.md). Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run needs gmin stepping, and both configurations set reltol to 1e-4, at which the operating point lands within 2 uV of its solution. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
+`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took 8 min 34 s on 8 cores (514 s, against 851 s before the nodesets, doc/ci_time.md). Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run of `signoff run` needs gmin stepping (the block benches outside CI still do), and both configurations set reltol to 1e-4, at which the pulse bench's operating point at tt lands within 2 uV of the solution that gmin stepping found. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
 
 Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 

@@ -122,7 +122,7 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 
 ## Operating point
 
-- Every channel run's operating point failed plain Newton iterations from zero, and ngspice fell back to gmin stepping, true gmin stepping at tt and ss_cold. A lone OTA in unity feedback fails the same way and converges in 7 iterations with a nodeset on its output alone, so the cause is the blocks' high-gain loops, started with every node at 0 V. Nodesets on the loop nodes alone (in, vo, s, vgf, pz, v1, v2, out and vbl), even at each corner's own levels, left most of the corners and crossings stepping. Every labelled node of the channel now has a nodeset.
+- Every channel run's operating point failed plain Newton iterations from zero, and ngspice fell back to gmin stepping, true gmin stepping at tt and ss_cold. A lone OTA in unity feedback (its schematic in a scratch deck) fails the same way and converges in 7 iterations with a nodeset on its output alone, so the cause is the blocks' high-gain loops, started with every node at 0 V. Nodesets on the loop nodes alone (in, vo, s, vgf, pz, v1, v2, out and vbl), even at each corner's own levels, left most of the corners and crossings stepping. Every labelled node of the channel now has a nodeset.
 - Nodesets from the operating point at tt stepped at ss_cold, where the input and the class-AB gates sit about 0.26 V lower. Those from ss_cold converge in 11 to 20 iterations at all four corners, at 27 C and 1.8 V for each process, at ten seeds at tt and three at each other corner, and at the sf, fs and ss 1.89 V crossings. The ff crossing at 1.71 V and 85 C still steps, which only `make crossings` runs. With every node moved at random by up to 50 mV from its own solution the channel still converged at tt, and by 100 mV it stepped in two cases of three.
-- With the nodesets at the default reltol of 1e-3, Newton's method stopped 0.45 mV from the operating point on vgf, s and vo (0.2 mV on in), along the reset's slow mode. The channel then drifted through every transient: the undershoot at tt read 0.30% against 0, the tp_en kick 0.68 mV against 0.03 mV, the model's peak error 2.6% against 0.8%, and the ENC 185.0 e- against 184.0 e-. At reltol 1e-4 the same start lands within 2 uV of the solution that gmin stepping found, which a run at reltol 1e-7 confirms. Both configurations set it.
-- The start-up bench begins with the supply off, where every level is near zero and in sits at -0.5 V on the pad diode, so the blocks' nodesets sent it back to gmin stepping. A nodeset given at the top of a deck did not replace the one inside the instance, because of two nodesets on one node ngspice keeps the later. The start-up nodesets now follow the instance line and give each node its level with the supply off or on.
+- With the nodesets at the default reltol of 1e-3, Newton's method stopped 0.45 mV from the operating point on vgf, s and vo (0.2 mV on in), along the reset's slow mode. The channel then drifted through every transient (`signoff sim signoff/topcsa.toml BENCH --corner tt`, extracted CSA): the undershoot at tt read 0.30% against 0, the tp_en kick 0.68 mV against 0.03 mV, the model's peak error 2.6% against 0.8%, and the ENC 185.0 e- against 184.0 e-. At reltol 1e-4 the same start lands within 2 uV of the solution that gmin stepping found, which a run at reltol 1e-7 confirms. Both configurations set it.
+- The start-up bench begins with the supply off, where every level is near zero and in sits at -0.3 V (tt) to -0.5 V (ss_cold) on the pad diode, so the blocks' nodesets sent it back to gmin stepping. A nodeset given at the top of a deck did not replace the one inside the instance, because of two nodesets on one node ngspice keeps the later. The start-up nodesets now follow the instance line and give each node its level with the supply off or on.
