@@ -32,11 +32,16 @@ $(MODEL): model/topcsa.va
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/csa.gds
+layout: build/layout/csa.gds build/layout/csa_merged.spice
 
 build/layout/csa.gds: layout/csa.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# The channel benches simulate this netlist: signoff's extraction with each transistor's fingers as one device.
+build/layout/csa_merged.spice: build/layout/csa.gds build/xschem/csa.spice topcsa/merge.py
+	signoff extract signoff/csa.toml csa
+	python3 -m topcsa.merge build/extracted/csa.spice build/xschem/csa.spice --output $@
 
 layout-plot: doc/plots/csa_layout.png
 

@@ -384,3 +384,54 @@ def test_folders_are_shown_without_the_machine_path(tmp_path, monkeypatch):
     assert ci_time.shown(tmp_path / "base" / "build" / "signoff" / "topcsa") == "build/signoff/topcsa"
     assert ci_time.shown("../base/build/signoff/topcsa") == "../base/build/signoff/topcsa"
     assert str(tmp_path) not in ci_time.shown(tmp_path / "before")
+
+
+# TESTER PULSES
+
+def write_pulses(folder, stamps):
+    folder.mkdir(parents=True)
+    for number, stamp in enumerate(stamps, 1):
+        path = folder / f"pulse_{number}.txt"
+        path.write_text("data\n")
+        os.utime(path, (START + stamp, START + stamp))
+    (folder / "return.txt").write_text("data\n")
+    return folder
+
+
+def pulse_document(tmp_path):
+    path = tmp_path / "ci.md"
+    path.write_text("# CI time\n\n<!-- BEGIN PULSE TIME -->\nold\n<!-- END PULSE TIME -->\n")
+    return path
+
+
+def test_pulse_time_leaves_out_the_first_pulse(tmp_path):
+    run = write_pulses(tmp_path / "tt", [30, 32, 35, 36, 40])
+    assert ci_time.pulse_times(run) == pytest.approx([2, 3, 1, 4])
+
+
+@pytest.mark.parametrize("order", [(2.0, 4.0), (4.0, 2.0)])
+def test_pulse_table_gives_each_run_against_the_first(tmp_path, order):
+    first = write_pulses(tmp_path / "first", [0, order[0], 2 * order[0]])
+    second = write_pulses(tmp_path / "second", [0, order[1], 2 * order[1]])
+    path = pulse_document(tmp_path)
+    assert ci_time.main(["pulses", "--run", f"schematic={first}", "--run", f"extracted={second}", "--update", str(path),
+                         "--command", "signoff sim signoff/topcsa.toml tester --corner tt --samples 0"]) == 0
+    rows = {row[0]: row for row in table_rows(path.read_text()) if row[0] in ("schematic", "extracted")}
+    assert rows["schematic"][3:] == [f"{order[0]:.2f}", "1.00"]
+    assert rows["extracted"][3:] == [f"{order[1]:.2f}", f"{order[1] / order[0]:.2f}"]
+
+
+def test_pulse_runs_without_two_pulses_or_out_of_order_fail(tmp_path, capsys):
+    path = pulse_document(tmp_path)
+    lone = write_pulses(tmp_path / "lone", [0])
+    assert ci_time.main(["pulses", "--run", f"a={lone}", "--update", str(path)]) == 2
+    assert "1 pulse_N.txt file(s)" in capsys.readouterr().err
+    backwards = write_pulses(tmp_path / "backwards", [5, 3])
+    assert ci_time.main(["pulses", "--run", f"a={backwards}", "--update", str(path)]) == 2
+    assert "older than the one before it" in capsys.readouterr().err
+    gap = write_pulses(tmp_path / "gap", [0, 1, 2])
+    (gap / "pulse_2.txt").unlink()
+    assert ci_time.main(["pulses", "--run", f"a={gap}", "--update", str(path)]) == 2
+    assert "are not numbered 1 to 2" in capsys.readouterr().err
+    assert ci_time.main(["pulses", "--run", f"a={tmp_path / 'none'}", "--update", str(path)]) == 2
+    assert "old" in path.read_text()

@@ -194,6 +194,72 @@ def time_text(runroot, parts, seconds, idle, has_faults, commands, wall=None):
     return "\n".join(lines + ["The runs were made by:", ""] + command_block(commands) + [FOOTER])
 
 
+# TESTER PULSES
+# The tester writes pulse_N.txt at the end of each 7 us pulse, so the time of a pulse is the span between the
+# modification times of two consecutive files. The first pulse also carries the deck's parsing and operating point.
+
+PULSE_FILE = re.compile(r"pulse_(\d+)\.txt")
+PULSES_BEGIN = "<!-- BEGIN PULSE TIME -->"
+PULSES_END = "<!-- END PULSE TIME -->"
+
+
+def pulse_times(run):
+    """Seconds of each pulse after the first, from the pulse_N.txt files of a tester run folder."""
+    run = Path(run)
+    if not run.is_dir():
+        raise CiError(f"{run}: no such run folder")
+    stamps = {}
+    for path in run.iterdir():
+        found = PULSE_FILE.fullmatch(path.name)
+        if found:
+            stamps[int(found[1])] = path.stat().st_mtime
+    numbers = sorted(stamps)
+    if len(numbers) < 2:
+        raise CiError(f"{run}: {len(numbers)} pulse_N.txt file(s), and a pulse's time needs two")
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise CiError(f"{run}: pulse files {numbers} are not numbered 1 to {len(numbers)}")
+    spans = [stamps[number] - stamps[number - 1] for number in numbers[1:]]
+    if any(span < 0 for span in spans):
+        raise CiError(f"{run}: a pulse file is older than the one before it")
+    return spans
+
+
+def pulses_text(runs, commands):
+    """A table of the mean time per pulse of each (label, run folder), against the first."""
+    rows = [(label, run, pulse_times(run)) for label, run in runs]
+    reference = sum(rows[0][2]) / len(rows[0][2])
+    if reference <= 0:
+        raise CiError(f"{rows[0][1]}: its pulses took no time")
+    lines = [
+        "Each pulse's time is the span between the modification times of two consecutive pulse_N.txt files of the "
+        "tester's run folder, so the first pulse, which also carries the deck's parsing and operating point, is left out.",
+        "",
+        f"| CSA netlist | Run folder | Pulses timed | Mean per pulse (s) | Against {rows[0][0]} |",
+        "|---|---|---|---|---|",
+    ]
+    for label, run, spans in rows:
+        mean = sum(spans) / len(spans)
+        lines.append(f"| {label} | {shown(run)} | {len(spans)} | {mean:.2f} | {mean / reference:.2f} |")
+    lines.append("")
+    if commands:
+        lines += ["The runs were made by:", ""] + command_block(commands)
+    return "\n".join(lines + [FOOTER])
+
+
+def labelled_run(text):
+    label, _, folder = text.partition("=")
+    if not label or not folder:
+        raise argparse.ArgumentTypeError(f"'{text}' is not LABEL=FOLDER")
+    return label, folder
+
+
+def pulses_command(args):
+    text = pulses_text(args.run, args.command)
+    update(args.update, PULSES_BEGIN, PULSES_END, text)
+    print(text)
+    return 0
+
+
 # FIGURES AND CODES
 
 def read_figures(folder):
@@ -424,8 +490,15 @@ def main(argv=None):
     compare.add_argument("--corners", required=True, help="corners, comma-separated, for example tt,ss_hot")
     compare.add_argument("--update", required=True, metavar="DOCUMENT", help="write the tables between the compare markers of this document")
     compare.add_argument("--command", action="append", help="a command that made the runs")
+    pulses = commands.add_parser("pulses", help="time per pulse of tester runs, against the first")
+    pulses.add_argument("--run", type=labelled_run, action="append", required=True, metavar="LABEL=FOLDER",
+                        help="a tester run folder and the netlist it simulated; the first is the reference")
+    pulses.add_argument("--update", required=True, metavar="DOCUMENT", help="write the table between the pulse time markers of this document")
+    pulses.add_argument("--command", action="append", help="a command that made the runs")
     args = parser.parse_args(argv)
     try:
+        if args.subcommand == "pulses":
+            return pulses_command(args)
         return time_command(args) if args.subcommand == "time" else compare_command(args)
     except (CiError, OSError, UnicodeDecodeError, csv.Error) as error:
         print(f"error: ci_time: {error}", file=sys.stderr)
