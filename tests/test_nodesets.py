@@ -179,7 +179,10 @@ def test_convergence_without_a_log_or_its_iterations_fails(tmp_path):
 
 # CHANNEL RUNS
 # One signoff call runs both benches at the four corners, so that the CSA is extracted once. The converge bench
-# carries only the product's nodesets, which the levels bench overrides with the start-up ones.
+# carries only the product's nodesets, which the levels bench overrides with the start-up ones. From them the
+# channel lands within about 10 uV of the solution that gmin stepping finds without nodesets at ss_cold and
+# ss_hot (every node of the converge bench, 11 uV at most). The ff crossing at 1.71 V and 85 C still steps, and
+# only make crossings runs it.
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
