@@ -1,4 +1,5 @@
 import json
+import math
 import os
 
 import pytest
@@ -435,3 +436,61 @@ def test_pulse_runs_without_two_pulses_or_out_of_order_fail(tmp_path, capsys):
     assert "are not numbered 1 to 2" in capsys.readouterr().err
     assert ci_time.main(["pulses", "--run", f"a={tmp_path / 'none'}", "--update", str(path)]) == 2
     assert "old" in path.read_text()
+
+
+# NEW DRAWS
+
+def seed_lines(row, corner, values, netlist="schematic"):
+    return "".join(f"{row},{corner} sample {number},{value},mV,{netlist}\n" for number, value in enumerate(values, 1))
+
+
+def run_new_draws(tmp_path, before, after, before_codes=None, after_codes=None):
+    write_side(tmp_path / "before", before, before_codes)
+    write_side(tmp_path / "after", after, after_codes)
+    path = document(tmp_path)
+    status = ci_time.main(["compare", str(tmp_path / "before"), str(tmp_path / "after"), "--corners", "tt,ss_hot",
+                           "--update", str(path), "--new-draws"])
+    return status, path.read_text()
+
+
+def test_seed_statistics_are_the_sample_mean_and_sigma():
+    assert ci_time.statistics([1.0, 2.0, 3.0, 4.0]) == pytest.approx((4, 2.5, math.sqrt(5 / 3)))
+    assert ci_time.seed_group("tt sample 12") == "tt" and ci_time.seed_group("tt cdet=1e-11 sample 2") == "tt cdet=1e-11"
+    assert ci_time.seed_group("tt cdet=1e-11") is None
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_new_draws_agree_by_their_means(tmp_path, swapped):
+    # sigma sqrt(5/3) on both sides of 4 seeds: 3 standard errors of the difference are 3 x sqrt(2 x 5/3 / 4) = 2.74 mV
+    near = [10.0, 11.0, 12.0, 13.0]
+    close_by = [value + 2.0 for value in near]
+    far = [value + 2.9 for value in near]
+    before = seed_lines("baseline_mismatch", "tt", near) + seed_lines("baseline_mismatch", "ss_hot", near)
+    after = seed_lines("baseline_mismatch", "tt", close_by) + seed_lines("baseline_mismatch", "ss_hot", far)
+    if swapped:
+        before, after = after, before
+    status, text = run_new_draws(tmp_path, before, after)
+    assert status == 1
+    rows = {row[1]: row for row in table_rows(text) if row[0] == "baseline_mismatch"}
+    assert rows["tt, seeds"][-1] == "yes" and rows["ss_hot, seeds"][-1].startswith("no (means differ by")
+    assert "0 of 0 figures and 1 of 2 groups of seeds agree" in text
+    assert "sample" not in "".join(row[1] for row in table_rows(text))
+
+
+def test_new_draws_still_compare_the_nominal_figures_and_codes(tmp_path):
+    before = "gain,tt,10.0,mV/fC,schematic\n" + seed_lines("gain_mismatch", "tt", [9.9, 10.1])
+    after = "gain,tt,10.5,mV/fC,schematic\n" + seed_lines("gain_mismatch", "tt", [10.1, 9.9])
+    codes_before = {("tester", "tt"): CODES.format(ptrim=3, gtrim=1), ("tester", "tt_sample_1"): CODES.format(ptrim=3, gtrim=1)}
+    codes_after = {("tester", "tt"): CODES.format(ptrim=3, gtrim=2), ("tester", "tt_sample_1"): CODES.format(ptrim=3, gtrim=2)}
+    status, text = run_new_draws(tmp_path, before, after, codes_before, codes_after)
+    assert status == 1
+    assert agrees(text, "gain", "tt").startswith("no (difference +0.5")
+    assert "| tester | tt | 3 | 3 | 1 | 2 | no (gtrim 1 before, 2 after) |" in text
+    assert "| tester | tt_sample_1 | 3 | 3 | 1 | 2 | yes |" in text
+
+
+def test_seeds_on_one_side_only_fail(tmp_path, capsys):
+    status, text = run_new_draws(tmp_path, "gain,tt,10.0,mV/fC,schematic\n" + seed_lines("gain_mismatch", "tt", [9.9, 10.1]),
+                                 "gain,tt,10.0,mV/fC,schematic\n")
+    assert status == 1
+    assert "no (no seeds after)" in text and "gain_mismatch at tt, seeds: no seeds after" in capsys.readouterr().err

@@ -335,9 +335,68 @@ def tolerance(row, before):
     return ABSOLUTE[row] if row in ABSOLUTE else RELATIVE * abs(before)
 
 
-def compare_figures(before, after, corners):
-    """One entry for every (row, where) at the corners on either side, in the order of the rows."""
-    keys = [key for key in {**before, **after} if key[1].split()[0] in corners]
+SEED_RUN = re.compile(r"_sample_\d+$")
+SAMPLE = re.compile(r"^(.*?)\s*\bsample (\d+)\b\s*(.*)$")
+SPREAD = 3  # standard errors of the difference of two means
+
+
+def seed_group(where):
+    """The place of a mismatch seed's figure without its seed number, or None for a figure of no seed."""
+    found = SAMPLE.match(where)
+    return " ".join(part for part in (found[1], found[3]) if part) if found else None
+
+
+def statistics(values):
+    count = len(values)
+    mean = sum(values) / count
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (count - 1)) if count > 1 else 0.0
+    return count, mean, sigma
+
+
+def compare_seeds(before, after, corners):
+    """One entry for each row and place whose seeds are new draws on the after side.
+
+    The mean of the seeds must agree within the row's tolerance plus SPREAD standard errors of the difference.
+    """
+    groups = {}
+    for side, figures in (("before", before), ("after", after)):
+        for (row, where), (value, unit, netlist) in figures.items():
+            place = seed_group(where)
+            if place is None or place.split()[0] not in corners:
+                continue
+            entry = groups.setdefault((row, place), {"row": row, "where": f"{place}, seeds", "before": [], "after": [],
+                                                     "units": set(), "netlists": set(), "miss": ""})
+            entry[side].append(value)
+            entry["units"].add(unit)
+            entry["netlists"].add((side, netlist))
+    entries = []
+    for entry in groups.values():
+        if not entry["before"] or not entry["after"]:
+            entry["miss"] = f"no seeds {'before' if not entry['before'] else 'after'}"
+        elif len(entry["units"]) > 1:
+            entry["miss"] = f"units {', '.join(sorted(entry['units']))}"
+        elif len({netlist for _, netlist in entry["netlists"]}) > 1:
+            entry["miss"] = "netlists differ"
+        else:
+            old, new = statistics(entry["before"]), statistics(entry["after"])
+            error = math.sqrt(old[2] ** 2 / old[0] + new[2] ** 2 / new[0])
+            entry["stats"] = (old, new)
+            entry["difference"] = new[1] - old[1]
+            entry["tolerance"] = tolerance(entry["row"], old[1]) + SPREAD * error
+            if abs(entry["difference"]) > entry["tolerance"]:
+                entry["miss"] = f"means differ by {entry['difference']:+.4g}, beyond {entry['tolerance']:.4g}"
+        entry["unit"] = next(iter(entry["units"]))
+        entries.append(entry)
+    return entries
+
+
+def compare_figures(before, after, corners, new_draws=False):
+    """One entry for every (row, where) at the corners on either side, in the order of the rows.
+
+    With new draws the seeds' figures are left to compare_seeds.
+    """
+    keys = [key for key in {**before, **after} if key[1].split()[0] in corners
+            and not (new_draws and seed_group(key[1]) is not None)]
     order = list(dict.fromkeys(row for row, _ in keys))
     keys.sort(key=lambda key: order.index(key[0]))
     entries = []
@@ -358,8 +417,8 @@ def compare_figures(before, after, corners):
     return entries
 
 
-def compare_codes(before, after):
-    """One entry for every run of a code bench on either side."""
+def compare_codes(before, after, new_draws=False):
+    """One entry for every run of a code bench on either side. With new draws a seed's codes may differ."""
     keys = sorted(set(before) | set(after), key=lambda key: (list(CODE_BENCHES).index(key[0]), natural(key[1])))
     entries = []
     for bench, run in keys:
@@ -370,7 +429,7 @@ def compare_codes(before, after):
         else:
             for name in CODES:
                 old, new = sides[0][name], sides[1][name]
-                if old is not None and new is not None and old != new:
+                if old is not None and new is not None and old != new and not (new_draws and SEED_RUN.search(run)):
                     problems.append(f"{name} {old} before, {new} after")
                 elif CODE_BENCHES[bench]:
                     problems += [f"{name}_code not printed {side}" for side, code in (("before", old), ("after", new)) if code is None]
@@ -393,14 +452,41 @@ def figure_cells(entry):
     return cells + [f"{entry['difference']:+.3g}", limit]
 
 
-def compare_text(before, after, corners, figures, codes, commands):
+def seed_cells(entry, side):
+    values = entry[side]
+    if not values:
+        return "none"
+    count, mean, sigma = statistics(values)
+    return f"{count} seeds, {min(values):.4g} to {max(values):.4g}, mean {mean:.4g}, sigma {sigma:.3g}"
+
+
+def seeds_text(seeds):
+    lines = [
+        "",
+        "The seeds are new draws on the after side, so their figures are compared as a group. A group agrees when the "
+        f"means differ by at most the row's tolerance plus {SPREAD} standard errors of the difference of the means.",
+        "",
+        "| Row | Where | Before | After | Difference of means | Allowed | Agrees |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in seeds:
+        agrees = f"no ({entry['miss']})" if entry["miss"] else "yes"
+        numbers = [f"{entry['difference']:+.3g}", f"{entry['tolerance']:.3g} {entry['unit']}"] if "difference" in entry else ["", ""]
+        lines.append(f"| {entry['row']} | {entry['where']} | {seed_cells(entry, 'before')} | {seed_cells(entry, 'after')} | "
+                     + " | ".join(numbers) + f" | {agrees} |")
+    return lines
+
+
+def compare_text(before, after, corners, figures, codes, commands, seeds=None):
     agreeing = sum(not entry["miss"] for entry in figures)
     differing = sum(bool(entry["miss"]) for entry in codes)
     verdict = (f"the trimmed codes match in all {len(codes)} runs" if not differing else
                f"the trimmed codes differ or are missing in {differing} of {len(codes)} runs")
     absent = [bench for bench in CODE_BENCHES if bench not in {entry["bench"] for entry in codes}]
     lines = [
-        f"{agreeing} of {len(figures)} figures agree, and {verdict}.",
+        (f"{agreeing} of {len(figures)} figures agree, and {verdict}." if seeds is None else
+         f"{agreeing} of {len(figures)} figures and {sum(not entry['miss'] for entry in seeds)} of {len(seeds)} groups of "
+         f"seeds agree, and {verdict}."),
         "",
         f"The figures below are those of `{shown(before)}` (before) and `{shown(after)}` (after) at "
         f"{', '.join(corners)}, with every seed and parameter there. A figure agrees when the two differ by at most the tolerance, which is "
@@ -415,12 +501,14 @@ def compare_text(before, after, corners, figures, codes, commands):
     for entry in figures:
         agrees = f"no ({entry['miss']})" if entry["miss"] else "yes"
         lines.append(f"| {entry['row']} | {entry['where']} | " + " | ".join(figure_cells(entry)) + f" | {agrees} |")
+    if seeds is not None:
+        lines += seeds_text(seeds)
     lines += [
         "",
         "The trimmed codes are those that each run printed in its command.log. The tester, linearity and undershoot "
         "benches must print both codes in every run. The noise bench prints its peaking code only, so a noise code "
         "that a side does not print is shown as not printed and is not a miss. A code printed on both sides must be "
-        "the same, and a run folder on one side only is a miss.",
+        "the same, and a run folder on one side only is a miss." + (" A seed's codes may differ, because its draws do." if seeds is not None else ""),
         "",
         "| Bench | Run | ptrim before | ptrim after | gtrim before | gtrim after | Same |",
         "|---|---|---|---|---|---|---|",
@@ -454,14 +542,15 @@ def compare_command(args):
     if not corners:
         raise CiError("no corners given")
     before, after = side_figures(args.before), side_figures(args.after)
-    figures = compare_figures(before, after, corners)
-    if not figures:
+    figures = compare_figures(before, after, corners, args.new_draws)
+    seeds = compare_seeds(before, after, corners) if args.new_draws else None
+    if not figures and not seeds:
         raise CiError(f"no figures at {', '.join(corners)} on either side")
-    codes = compare_codes(side_runs(args.before), side_runs(args.after))
-    text = compare_text(args.before, args.after, corners, figures, codes, args.command)
+    codes = compare_codes(side_runs(args.before), side_runs(args.after), args.new_draws)
+    text = compare_text(args.before, args.after, corners, figures, codes, args.command, seeds)
     update(args.update, COMPARE_BEGIN, COMPARE_END, text)
     print(text)
-    misses = [f"{entry['row']} at {entry['where']}: {entry['miss']}" for entry in figures if entry["miss"]]
+    misses = [f"{entry['row']} at {entry['where']}: {entry['miss']}" for entry in figures + (seeds or []) if entry["miss"]]
     misses += [f"codes of {entry['bench']} {entry['run']}: {entry['miss']}" for entry in codes if entry["miss"]]
     for miss in misses:
         print(f"miss: ci_time: {miss}", file=sys.stderr)
@@ -490,6 +579,8 @@ def main(argv=None):
     compare.add_argument("--corners", required=True, help="corners, comma-separated, for example tt,ss_hot")
     compare.add_argument("--update", required=True, metavar="DOCUMENT", help="write the tables between the compare markers of this document")
     compare.add_argument("--command", action="append", help="a command that made the runs")
+    compare.add_argument("--new-draws", action="store_true",
+                         help="the after side draws its mismatch anew (other devices), so seeds are compared as groups")
     pulses = commands.add_parser("pulses", help="time per pulse of tester runs, against the first")
     pulses.add_argument("--run", type=labelled_run, action="append", required=True, metavar="LABEL=FOLDER",
                         help="a tester run folder and the netlist it simulated; the first is the reference")

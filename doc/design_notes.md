@@ -126,3 +126,9 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 - Nodesets from the operating point at tt stepped at ss_cold, where the input and the class-AB gates sit about 0.26 V lower. Those from ss_cold converge in 11 to 20 iterations at all four corners, at 27 C and 1.8 V for each process, at ten seeds at tt and three at each other corner, and at the sf, fs and ss 1.89 V crossings. The ff crossing at 1.71 V and 85 C still steps, which only `make crossings` runs. With every node moved at random by up to 50 mV from its own solution the channel still converged at tt, and by 100 mV it stepped in two cases of three.
 - With the nodesets at the default reltol of 1e-3, Newton's method stopped 0.45 mV from the operating point on vgf, s and vo (0.2 mV on in), along the reset's slow mode. The channel then drifted through every transient (`signoff sim signoff/topcsa.toml BENCH --corner tt`, extracted CSA): the undershoot at tt read 0.30% against 0, the tp_en kick 0.68 mV against 0.03 mV, the model's peak error 2.6% against 0.8%, and the ENC 185.0 e- against 184.0 e-. At reltol 1e-4 the same start lands within 2 uV of the solution that gmin stepping found, which a run at reltol 1e-7 confirms. Both configurations set it.
 - The start-up bench begins with the supply off, where every level is near zero and in sits at -0.3 V (tt) to -0.5 V (ss_cold) on the pad diode, so the blocks' nodesets sent it back to gmin stepping. A nodeset given at the top of a deck did not replace the one inside the instance, because of two nodesets on one node ngspice keeps the later. The start-up nodesets now follow the instance line and give each node its level with the supply off or on.
+
+## Simulation time
+
+- Magic extracts each finger of a transistor as its own device, so the CSA's extracted netlist held 563 MOSFETs against 136 in its schematic, and a tester pulse at tt took several times as long as on the schematic. ngspice's time follows the device count, and the 465 wiring capacitors cost almost nothing. `make layout` now writes build/layout/csa_merged.spice from signoff's extraction (topcsa/merge.py): the fingers of each schematic transistor, which share a model, a length, a finger width, a gate, a bulk and a pair of source and drain nets, become one device of w = nf times the drawn finger width with that nf, with its junction areas and perimeters summed on their own nets. The 14 shorted dummies of the Mf array become one device. Capacitors, resistors and wiring pass unchanged. The channel configuration signs off on this netlist through the CSA's `extracted` key, which still requires the LVS match and Magic's capacitance, and signoff/csa.toml keeps signing off the layout as Magic writes it.
+- One wide finger in place of w = n x wf with nf = n stops ngspice with "could not find a valid modelname", because the kit's models are binned by finger width.
+- The kit draws a device's threshold mismatch with a sigma that falls as one over the root of its total area, so one device of n fingers has the spread of n fingers drawn one by one. The seeds of a mismatch run are new draws after the merge, so their figures are compared as groups (doc/ci_time.md).
