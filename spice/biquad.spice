@@ -116,6 +116,6 @@ XC4_5 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC4_6 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 XC4_7 v2 vss sky130_fd_pr__cap_mim_m3_1 W=20.26 L=20.26 MF=1 m=1
 * NODESETS
-.include spice/nodesets/bqloop.spice
+.include nodesets/bqloop.spice
 
 .ends bqloop

@@ -1,8 +1,8 @@
 * topcsa channel
 
-.include spice/pzstage.spice
-.include spice/biquad.spice
-.include spice/outpole.spice
+.include pzstage.spice
+.include biquad.spice
+.include outpole.spice
 
 .subckt topcsa vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0
 
@@ -29,8 +29,8 @@ cwpz pz vss 300f
 * NODESETS
 * Newton's method fails from zero and gmin stepping then takes most of a run's time, so every channel run
 * starts from the levels of the blocks at ss_cold (make nodesets).
-.include spice/nodesets/csa.spice
-.include spice/nodesets/bias.spice
-.include spice/nodesets/buffer.spice
+.include nodesets/csa.spice
+.include nodesets/bias.spice
+.include nodesets/buffer.spice
 
 .ends topcsa

@@ -17,6 +17,6 @@ XCO_0 out vss sky130_fd_pr__cap_mim_m3_1 W=63.2 L=63.2 MF=1 m=1
 XCO_1 out vss sky130_fd_pr__cap_mim_m3_1 W=63.2 L=63.2 MF=1 m=1
 XCO_2 out vss sky130_fd_pr__cap_mim_m3_1 W=63.2 L=63.2 MF=1 m=1
 * NODESETS
-.include spice/nodesets/outpole.spice
+.include nodesets/outpole.spice
 
 .ends outpole

@@ -155,6 +155,6 @@ XSR1P1 r1_1 r1_2 ptrim1 vdd vss trimswb
 XR1P2 r1_2 pz vss sky130_fd_pr__res_high_po W=1.41 L=214.36 mult=1 m=1  $ 0.48 of unit
 XSR1P2 r1_2 pz ptrim2 vdd vss trimswb
 * NODESETS
-.include spice/nodesets/pzloop.spice
+.include nodesets/pzloop.spice
 
 .ends pzloop

@@ -448,8 +448,28 @@ def test_noise_channel_is_the_channel_with_pz_brought_out():
     derived = noise.channel_with_pz(text).splitlines()
     original = noise.subcircuit(text, "topcsa")
     assert derived[0] == f".subckt topcsa_pz {noise.PORTS} pz"
-    assert derived[1:-1] == original[1:-1]
     assert derived[-1] == ".ends topcsa_pz"
+    assert len(derived) == len(original)
+    includes = 0
+    for line, source in zip(derived[1:-1], original[1:-1]):
+        if source.lower().startswith(".include"):
+            includes += 1
+            assert line == f'.include "{ROOT / "spice" / source.split()[1]}"'
+        else:
+            assert line == source
+    assert includes == 3
+
+
+def test_noise_channel_names_its_includes_from_the_channel_folder(tmp_path):
+    folder = tmp_path.resolve()
+    (folder / "nodesets").mkdir()
+    (folder / "nodesets" / "csa.spice").write_text(".nodeset v(in)=0.698\n")
+    text = f".subckt topcsa {noise.PORTS}\n.include nodesets/csa.spice\n.ends topcsa\n"
+    assert noise.channel_with_pz(text, folder).splitlines()[1] == f'.include "{folder / "nodesets" / "csa.spice"}"'
+    with pytest.raises(noise.NetlistError, match="no file"):
+        noise.channel_with_pz(text.replace("csa.spice", "bias.spice"), folder)
+    with pytest.raises(noise.NetlistError, match="names no file"):
+        noise.channel_with_pz(text.replace(" nodesets/csa.spice", ""), folder)
 
 
 def test_noise_deck_adds_the_missing_shot_noise_for_n_copies():
@@ -474,8 +494,17 @@ def test_noise_deck_adds_the_missing_shot_noise_for_n_copies():
 
 @pytest.mark.parametrize("deck", ["csa_loop.sp", "shaper_loops.sp", "loop_steps.sp"])
 def test_benches_that_build_the_channel_from_its_blocks_keep_its_blocks(deck):
-    channel = {line.split()[0]: line.split() for line in noise.subcircuit((ROOT / "spice" / "channel.spice").read_text(), "topcsa")[1:-1]}
-    lines = {line.split()[0]: line.split() for line in noise.logical_lines((ROOT / "benches" / deck).read_text())}
+    body = noise.subcircuit((ROOT / "spice" / "channel.spice").read_text(), "topcsa")[1:-1]
+    bench = noise.logical_lines((ROOT / "benches" / deck).read_text())
+    channel = {line.split()[0]: line.split() for line in body if not line.lower().startswith(".include")}
+    lines = {line.split()[0]: line.split() for line in bench if not line.lower().startswith(".include")}
+
+    # The channel names its nodesets from its own folder, and a bench, which runs from the root, from there.
+    def included(lines, folder):
+        return {(folder / line.split()[1]).resolve() for line in lines if line.lower().startswith(".include")}
+    assert len(included(body, ROOT / "spice")) == 3
+    assert included(body, ROOT / "spice") <= included(bench, ROOT)
+
     # Loop decks open a loop through a variant of the stage that brings its summing node out.
     variants = {"pzstage": {"pzstage", "pzloop"}, "biquad": {"biquad", "bqloop"}}
     for name, words in channel.items():

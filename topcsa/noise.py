@@ -147,13 +147,31 @@ def reset_copies(netlist_text, cell="csa"):
     return {"units": units, "copies": copies, "ratio": ratio}
 
 
-def channel_with_pz(text):
-    """spice/channel.spice's topcsa as topcsa_pz, unchanged but for pz brought out as its last port."""
+def absolute_include(line, folder):
+    """An .include line with its file named from folder, or the line unchanged if it is no include."""
+    words = line.split(None, 1)
+    if words[0].lower() != ".include":
+        return line
+    if len(words) < 2 or not words[1].strip().strip('"'):
+        raise NetlistError(f"'{line}' names no file")
+    path = Path(folder, words[1].strip().strip('"')).resolve()
+    if not path.is_file():
+        raise NetlistError(f"'{line}': no file {path}")
+    return f'.include "{path}"'
+
+
+def channel_with_pz(text, folder=CHANNEL.parent):
+    """spice/channel.spice's topcsa as topcsa_pz, unchanged but for pz brought out as its last port.
+
+    The noise deck is written in a run folder, so each file that the subcircuit includes is named by its full path,
+    found from folder as ngspice finds it from channel.spice's own folder.
+    """
     lines = subcircuit(text, "topcsa")
     words = lines[0].split()
     if " ".join(words[2:]) != PORTS:
         raise NetlistError(f"topcsa has ports '{' '.join(words[2:])}', not '{PORTS}'")
-    return "\n".join([f".subckt topcsa_pz {PORTS} pz", *lines[1:-1], ".ends topcsa_pz"])
+    body = [absolute_include(line, folder) for line in lines[1:-1]]
+    return "\n".join([f".subckt topcsa_pz {PORTS} pz", *body, ".ends topcsa_pz"])
 
 
 def integrated(text):
