@@ -102,6 +102,56 @@ make test
 
 Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 
+## Instantiation
+
+The channel is the subcircuit topcsa in spice/channel.spice, with this port order:
+
+```
+.subckt topcsa vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0
+```
+
+After `make netlist`, a deck includes two files of the project after the kit's models. spice/leaves.spice brings the leaf cells that xschem writes into build/xschem, and spice/channel.spice brings the PZ stage, the biquad, the output pole, the channel and the blocks' nodesets.
+
+```
+.include /path/to/topcsa/spice/leaves.spice
+.include /path/to/topcsa/spice/channel.spice
+```
+
+Each netlist names the files it includes relative to its own folder, so the deck may sit in any folder and ngspice may run from any other. ngspice 45 looks for a relative include in the folder where it runs first, and then in the folder of the file that includes it. A file in the run folder with the name of one of ours (pzstage.spice, biquad.spice, outpole.spice, nodesets/csa.spice and the like) would therefore be read in its place, so such names should be kept out of the run folder.
+
+ngspice 45 expands $PDK_ROOT in .include and .lib lines, and an unset variable stops the run with "Cannot read environmental variable PDK_ROOT". The run folder needs the kit's ngspice settings as its .spiceinit (a copy of $PDK_ROOT/sky130A/libs.tech/combined/spinit). The leaf netlists give a multi-finger device its total width, and without `ngbehavior=hsa` ngspice looks for a model bin of that whole width and stops at the CSA's input device with "could not find a valid modelname". We set `.option reltol=1e-4` in every deck, because at the default reltol the operating point can stop 0.5 mV short along the reset's slow mode. Every instance brings its blocks' nodesets, so the operating point converges without gmin stepping for two channels as for one (examples/two_channels.sp at tt).
+
+examples/two_channels.sp puts two channels on one supply, each with its own detector (5 pF, 1 nA), its own 10 uA bias, trims at code 3 and a 2 pF load, and prints both baselines from an operating point. examples/pins.sp measures the load of the digital pins and the level of ibias on one channel. Both run from any folder:
+
+```
+cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+ngspice -b /path/to/topcsa/examples/two_channels.sp
+```
+
+tests/test_example.py (`python3 -m pytest -q tests/test_example.py`) runs both from a scratch folder and checks that the operating point needed no stepping and that every figure lies in its band. The examples use the CSA's schematic, so their figures differ slightly from the benches' with the extracted CSA.
+
+Each channel takes its own 10 uA at its ibias pin. A chip copies one reference current once for each channel, as the two ideal copies of examples/two_channels.sp do. Two ibias pins must not be tied together, because their input mirrors would then share the current by their mismatch.
+
+| Pin | Direction | Level | Current and load |
+|---|---|---|---|
+| vdd | supply | 1.8 V (1.71 to 1.89 V) | 903 uA for each channel at tt (power bench, extracted CSA, as given above) |
+| vss | supply | 0 V | the channel's return |
+| in | analog input | rests at 966 mV at tt (examples/two_channels.sp, schematic CSA) | detector of 5 pF with 1 nA out of the pin, charge -1 to -100 fC |
+| out | analog output | baseline 304.8 mV at tt, 327.3 mV at ff_hot (see below) | 10 mV/fC above the baseline, into a 2 pF load through RO (10.3 kohm at code 3) |
+| ibias | analog input | 781 mV at tt, 755 to 813 mV over the corners (see below) | 10 uA into the pin from a current source |
+| vtp | analog input | rests at vdd | a fall of 0.5 V injects 50 fC through Ctest (about 100 fF), and the return must be 1 mV/us or slower (datasheet) |
+| tp_en | digital input | CMOS, 0 or vdd | 9.0 fF low, 5.6 fF high |
+| gtrim2, gtrim1, gtrim0 | digital input | CMOS, 0 or vdd | 75 fF low, 198 fF high, each |
+| ptrim2, ptrim1, ptrim0 | digital input | CMOS, 0 or vdd | 1326 fF low, 482 fF high, each |
+
+The digital pins drive gates alone, with no pull resistor inside, so each must be driven and none may float. A floating trim bit leaves its switches partly on. A ptrim bit carries the most load because it drives five PMOS switches of 120 um width, one in each of R1, Ra, Rb, Rc and RO. The pin loads come from examples/pins.sp at tt, with 1 V of AC at 100 kHz on all seven pins at once and every pin low and then high. It runs the schematic netlists, so the wiring of tp_en inside the drawn CSA is not counted.
+
+The out baseline is 304.8 mV at tt (`signoff sim signoff/topcsa.toml pulse --corner tt`, and 304.8 mV as well in examples/two_channels.sp) and 327.3 mV at ff_hot, the highest of the four corners (function_baseline, Results above). At 100 fC of detector charge the pulse peaks 937 mV above the baseline at tt, 798 mV at ss_hot and 1100 mV at ff_hot (detector_pulses bench at the trimmed codes, in the datasheet), so out spans about 0.3 to 1.43 V.
+
+The ibias pin sits at one NMOS Vgs. It is 781 mV at tt, and over the four corners and supplies from 1.71 to 1.89 V it spans 755 mV (ff_hot) to 813 mV (ss_cold) (`signoff sim signoff/topcsa.toml bias_dc --corner tt,ss_cold,ss_hot,ff_hot --samples 0`, figure ibias_v). A source fed from vdd must therefore hold its 10 uA with 0.9 V across it at worst (1.71 V less 813 mV). At tt the pin moves from 768 to 792 mV as the current goes from 9 to 11 uA (examples/pins.sp).
+
+Only the CSA is drawn, and its layout (build/layout/csa.gds, from `make layout`) measures 680 by 309 um (see Layout of the CSA). The PZ stage, the biquad, the buffer, the output pole and the bias block are schematics, so the channel's own area is not known yet.
+
 ## Layout of the project
 
 | Folder | Content |
@@ -114,5 +164,6 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 | topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots, nodesets, CI time record |
 | signoff/ | configurations, the locked limits, pending list |
 | crossings/ | the crossing corners and the vg1 shift run, outside CI |
+| examples/ | decks that instantiate the channel from another folder, with two channels on one supply and with the pins' loads and levels |
 | tests/ | pytest, with tests/cases for the inputs that the tests write and tests/faults for the planted faults |
 | doc/ | datasheet, design review table, design notes, attempts, crossing, copy-ratio and model records, plots |
