@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -30,37 +31,39 @@ def device(text, name):
 
 # KNOWN ANSWERS
 
-def test_fingers_become_the_schematic_instance_with_its_nf():
+def test_fingers_become_the_schematic_instance_with_its_finger_count():
     text, count = merged()
     nets, model, values = device(text, "XMP")
     assert nets == ["out", "in", "vdd", "vdd"] and model == "sky130_fd_pr__pfet_01v8"
-    assert values["w"] == pytest.approx(15) and values["nf"] == 3 and values["l"] == pytest.approx(0.25)
+    assert values["w"] == pytest.approx(5) and values["l"] == pytest.approx(0.25)
+    assert values["mult"] == values["m"] == 3 and "nf" not in values
     nets, _, values = device(text, "XMN")
-    assert values["w"] == pytest.approx(16.22) and values["nf"] == 2 and values["l"] == pytest.approx(4)
+    assert values["w"] == pytest.approx(8.11) and values["mult"] == values["m"] == 2 and values["l"] == pytest.approx(4)
     assert count == 5
 
 
-def test_junctions_are_summed_on_the_net_where_each_lies():
+def test_junctions_are_averaged_on_the_net_where_each_lies():
     # X1 is drawn with drain and source the other way round, so its as lies on out
     _, _, values = device(merged()[0], "XMP")
-    assert values["ad"] == pytest.approx(0.725 * 3)
-    assert values["as"] == pytest.approx(1.45 + 0.725 + 1.45)
-    assert values["pd"] == pytest.approx(5.29 * 3)
-    assert values["ps"] == pytest.approx(10.58 + 5.29 + 10.58)
+    assert values["ad"] == pytest.approx(0.725)
+    assert values["as"] == pytest.approx((1.45 + 0.725 + 1.45) / 3)
+    assert values["pd"] == pytest.approx(5.29)
+    assert values["ps"] == pytest.approx((10.58 + 5.29 + 10.58) / 3)
 
 
 def test_one_class_is_shared_among_instances_by_their_nf():
     text, _ = merged()
-    assert device(text, "XMB1")[2]["nf"] == 2 and device(text, "XMB1")[2]["w"] == pytest.approx(4)
+    assert device(text, "XMB1")[2]["m"] == 2 and device(text, "XMB1")[2]["w"] == pytest.approx(2)
     nets, _, values = device(text, "XMB2")
-    assert nets == ["bias", "bias", "vss", "vss"] and values["nf"] == 1 and values["w"] == pytest.approx(2)
+    assert nets == ["bias", "bias", "vss", "vss"] and "m" not in values and values["w"] == pytest.approx(2)
+    assert values["ad"] == pytest.approx(0.58) and values["as"] == pytest.approx(0.58)
 
 
 def test_shorted_dummies_become_one_device():
     nets, _, values = device(merged()[0], "XDUMMY1")
     assert nets == ["vss"] * 4
-    assert values["nf"] == 2 and values["w"] == pytest.approx(16.22)
-    assert values["ad"] == pytest.approx(1200.8) and values["as"] == pytest.approx(2.4)
+    assert values["m"] == 2 and values["w"] == pytest.approx(8.11)
+    assert values["ad"] == pytest.approx(600.4) and values["as"] == pytest.approx(1.2)
 
 
 def test_other_devices_and_wiring_pass_unchanged():
@@ -142,6 +145,26 @@ def test_the_drawn_csa_merges_into_its_schematic_instances(tmp_path):
     text = output.read_text()
     schematic = merge.schematic_instances((ROOT / "build/xschem/csa.spice").read_text(), "csa")
     for name, *_, fingers in schematic:
-        assert re.search(rf"^{re.escape(name)} .* nf={fingers}$", text, re.M), name
+        ending = f" mult={fingers} m={fingers}" if fingers > 1 else r" l=[\d.]+"
+        assert re.search(rf"^{re.escape(name)} .*{ending}$", text, re.M), name
     extracted = (ROOT / "build/extracted/csa.spice").read_text()
     assert text.count("\nCw") == extracted.count("\nCw") and text.count("cap_mim_m3_1") == extracted.count("cap_mim_m3_1")
+
+
+def test_ngspice_keeps_m_on_a_kit_transistor_and_the_corner_shift_of_a_finger(tmp_path):
+    """At ss, four fingers drawn one by one and one finger with mult = m = 4 carry the same current.
+
+    One device of w = 4 fingers with nf = 4 carries 1.2% more, because the kit scales the corner's threshold shift
+    by the instance's w. A dropped m would give a quarter of the current.
+    """
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("ngspice and PDK_ROOT are needed to run the kit's transistors")
+    settings = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "spinit")
+    (tmp_path / ".spiceinit").write_text(settings.read_text() + "\nset num_threads=1\n")
+    run = subprocess.run(["ngspice", "-b", str(CASE / "fingers.sp")], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    currents = {name: float(value) for name, value in re.findall(r"(?m)^(\w+_ua) = (\S+)$", run.stdout)}
+    assert set(currents) == {"single_ua", "mult_ua", "wide_ua"}, run.stdout
+    assert currents["single_ua"] > 1
+    assert currents["mult_ua"] == pytest.approx(currents["single_ua"], rel=1e-6)
+    assert currents["wide_ua"] / currents["single_ua"] == pytest.approx(1.012, abs=0.003)

@@ -3,9 +3,9 @@
 Magic writes every finger of a multi-finger transistor as its own device, and ngspice's time follows the device
 count. The fingers that share a model, a length, a finger width, a gate, a bulk and a pair of source and drain nets
 are parallel, so they are gathered into the schematic's own instances: each instance takes as many fingers as its
-nf, and is written as w = nf times the drawn finger width with that nf, which the kit's models bin by finger width.
-Junction areas and perimeters are summed on the net where they lie. Fingers with source and drain on one net are
-dummies and are gathered into one device for each set of nets. Capacitors, resistors and wiring pass unchanged.
+nf, and is written as one finger of the drawn width with mult and m set to that count. Fingers with source and drain
+on one net are dummies and are gathered into one device for each set of nets. Capacitors, resistors and wiring pass
+unchanged.
 """
 
 import argparse
@@ -141,7 +141,12 @@ def take(fingers, instance):
 
 
 def device_line(name, drain, gate, source, bulk, model, fingers):
-    """One device of n fingers: w = n times the finger width, nf = n, junctions summed on their own nets."""
+    """n parallel fingers as one finger with mult = m = n, and its junctions the mean of theirs on their own nets.
+
+    The kit scales each corner's threshold shift and the binning by the instance's w, and the mismatch by
+    1/sqrt(l w mult), so one finger of the drawn width with mult = n simulates as the n fingers that Magic writes.
+    Written as w = n times the finger width with nf = n, the corner shifts moved the ss_cold operating point by 8 mV.
+    """
     width = fingers[0]["w"]
     if any(not close(finger["w"], width) or not close(finger["l"], fingers[0]["l"]) for finger in fingers):
         raise MergeError(f"{name}: fingers of unequal size")
@@ -153,9 +158,9 @@ def device_line(name, drain, gate, source, bulk, model, fingers):
         area["pd"] += finger["pd"] if same else finger["ps"]
         area["ps"] += finger["ps"] if same else finger["pd"]
     count = len(fingers)
-    values = " ".join(f"{key}={area[key]:.6g}" for key in JUNCTION)
-    return (f"{name} {drain} {gate} {source} {bulk} {model} {values} "
-            f"w={count * width:.6g} l={fingers[0]['l']:.6g} nf={count}")
+    values = " ".join(f"{key}={area[key] / count:.9g}" for key in JUNCTION)
+    line = f"{name} {drain} {gate} {source} {bulk} {model} {values} w={width:.6g} l={fingers[0]['l']:.6g}"
+    return line + (f" mult={count} m={count}" if count > 1 else "")
 
 
 # MERGE
