@@ -5,8 +5,10 @@ The channel plan was reviewed before design work by reading it against the requi
 arithmetic and no circuit simulation. Each finding below names its failing case, the fix that the plan now carries,
 and the test or run that covers it. A second reading added S1 and S2. A review of the first cut, with short runs of
 its own on the landed netlists, added R10 to R22. A review of the second cut, with the CSA drawn, found R23 to R34.
-The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. Where a run is
-still to come, the table says so.
+The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. A review of the
+operating points, the buffer and the project as a new user sees it found R35 to R42, and one of the channel under
+a detector's load found R43 to R48. The table carries R38 to R42 and R48, which are mended; R35 to R37 and R43 to
+R47 are open and stand in signoff/pending. Where a run is still to come, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -189,11 +191,67 @@ still to come, the table says so.
        operating point and every trimmed code at tt and ss_hot are the same, and 111 of 118 row figures agree
        within 0.1%. The other seven moved by the earlier runs' own numerical error (start-up at ss_hot,
        undershoot of three seeds) or within the model figure's resolution, as runs at reltol 1e-5 show.
-     - ``tests/test_nodesets.py::test_the_channel_converges_at_once_at_tt`` (levels bench at tt, both of its
-       operating points), and the stepping column of doc/ci_time.md for every run of ``signoff run``.
+     - ``tests/test_nodesets.py::test_the_product_nodesets_start_the_channel_at_once`` (converge bench at the four
+       corners, R38), and the stepping column of doc/ci_time.md for every run of ``signoff run``.
    * - R33
      - In a fresh clone with an empty HOME, the README's first command stopped at once, because the design targets
        depended on the netlists alone and signoff found no layout of the CSA.
      - medium
      - Each design target depends on what it simulates, the layout among them.
      - ``.ci/run`` runs the README's first command, read from the README itself, before anything else is built.
+   * - R38
+     - The nodeset test ran the levels deck, whose start-up nodesets override every nodeset in spice/nodesets/, so
+       it passed with the six product files emptied to their headers or written from tt levels, while the pulse
+       deck at tt then needed true gmin stepping (2883 iterations against 18). Nothing compared the committed files
+       with a fresh ``make nodesets``, which rewrote negative zeros, and a renamed instance only warned
+       ("Nodeset on non-existent node ... ignored").
+     - medium
+     - A converge bench carries only the product's nodesets and runs at the four corners, failing on stepping or on
+       a nodeset on a missing node. A test writes the nodesets afresh from a levels run at ss_cold into a scratch
+       folder and compares them with the committed files to 1 mV. Levels are written with no negative zero.
+     - ``tests/test_nodesets.py``. On a copy with the product's nodesets emptied it fails at the four corners
+       (2883, 3428, 2440 and 2160 iterations) and in the comparison. With one node renamed it fails on the warning.
+   * - R39
+     - The README's and the datasheet's prose gave figures from runs before the tolerance change, naming no run,
+       and doc/attempts claimed that the ENC meets the 180 e- stretch at tt (184.0 misses it) and that undershoot
+       is 0 in every seed (0.0006% at seed 3). The gain row under mismatch at ss_hot (5 of 10 seeds under
+       9.7 mV/fC) stood only in a pending row while the README claimed 0.01 mV/fC of margin.
+     - medium
+     - Prose figures come from the run that the document names, with its command and commit, or are removed. The
+       ss_hot mismatch result stands in the README and in the datasheet's open points.
+     - The datasheet generator's test (``tests/test_datasheet.py``).
+   * - R40
+     - A user could not instantiate the macro from the README: no subcircuit name, port order or files to include,
+       and includes relative to the project's root, so a deck elsewhere stopped at "Could not find include file".
+       The pins' levels and loads, the output's swing, the area and the fact that only the CSA is drawn were not
+       given.
+     - medium
+     - The README's Instantiation section gives the .subckt line, the files to include, the kit's settings and a
+       pin table. Every netlist includes its files relative to its own folder. examples/two_channels.sp runs two
+       channels on one supply and bias reference.
+     - ``tests/test_example.py`` runs both examples from a scratch folder outside the project, with no stepping.
+   * - R41
+     - The README said "zero DRC errors" for the CSA, while the sign-off runs no antenna rules and density rules
+       only on cells marked as finished tiles. The input gate has 291 fingers on long metal.
+     - low
+     - The README states both gaps beside the DRC result. The antenna check is to come with the drawn shaper and
+       will run on the CSA too.
+     - The README's statement. No antenna check runs yet.
+   * - R42
+     - The pending row csa_noise_lines cited ``make noise-breakdown``, which runs the extracted CSA, whose devices
+       are renumbered, so the row's device groups could not be formed from it.
+     - low
+     - The row names ``signoff sim signoff/topcsa.toml noise_breakdown --corner tt --schematic``.
+     - The pending row's command.
+   * - R48
+     - Magic writes each finger as its own device, so the extracted CSA held 563 MOSFETs against 136 in its
+       schematic, and each 7 us tester pulse at tt took 5.45 s against 1.57 s on the schematic. Every later block
+       drawn the same way would have taken CI past 30 minutes.
+     - medium
+     - ``make layout`` writes a merged netlist from signoff's extraction (topcsa/merge.py): each schematic
+       transistor's fingers as one finger of the drawn width with mult and m set to their count, which keeps the
+       kit's corner shift of a finger (w = n fingers with nf = n moved the ss_cold operating point by 8 mV). The
+       channel benches simulate it through the CSA's ``extracted`` key (LVS match and Magic's capacitance still
+       required), and signoff/csa.toml signs off Magic's own netlist.
+     - ``tests/test_merge.py``, the tester's time per pulse and the comparison of the row figures in
+       doc/ci_time.md.
