@@ -140,11 +140,11 @@ def test_runs_of_different_corners_are_merged(tmp_path):
 def test_table_written_between_markers(tmp_path, capsys):
     document = tmp_path / "sheet.md"
     document.write_text(f"# Sheet\n\nBefore.\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nAfter.\n")
-    assert datasheet.main([str(CASE), "--command", "signoff run signoff/topcsa.toml", "--update", str(document)]) == 0
+    assert datasheet.main([str(CASE), "--command", "signoff run signoff/topcsa.toml", "--commit", "abc1234", "--update", str(document)]) == 0
     text = document.read_text()
     assert "old table" not in text
     assert text.startswith("# Sheet\n\nBefore.") and text.endswith("After.\n")
-    assert "| enc | ENC at 5 pF" in text and "`signoff run signoff/topcsa.toml`" in text
+    assert "| enc | ENC at 5 pF" in text and "from `signoff run signoff/topcsa.toml`, at commit abc1234." in text
     capsys.readouterr()
     document.write_text("# Sheet without markers\n")
     assert datasheet.main([str(CASE), "--command", "x", "--update", str(document)]) == 1
@@ -176,3 +176,150 @@ def test_model_row_says_it_is_the_model():
     lines = datasheet.table(config, values, {"model": ["met on the schematic"], "enc": ["met on the schematic"]})
     assert "| model against extracted CSA | met |" in lines[2]
     assert "| extracted CSA | met |" in lines[3] and "model against" not in lines[3]
+
+
+# BENCH FIGURES
+
+FIGURES_CASE = Path(__file__).resolve().parent / "cases" / "datasheet_figures"
+
+
+def figures_lines(folders=(FIGURES_CASE,)):
+    config = datasheet.load_config()
+    return datasheet.figures_table(config, datasheet.bench_runs(list(folders), config))
+
+
+def copy_figures(tmp_path, name="run"):
+    folder = tmp_path / name
+    shutil.copytree(FIGURES_CASE, folder)
+    return folder
+
+
+def figure_cells(lines, about):
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for line in lines[2:]:
+        found = [cell.strip() for cell in line.strip("|").split("|")]
+        if found[0] == about:
+            return dict(zip(header, found))
+    raise AssertionError(f"no figure {about}")
+
+
+def test_bench_logs_come_from_the_configuration():
+    logs = datasheet.load_config()["logs"]
+    assert (logs["tester"], logs["noise"], logs["linearity"], logs["pulse"]) == ("command.log", "command.log", "command.log", "post.log")
+
+
+def test_bench_figures_at_each_corner():
+    lines = figures_lines()
+    assert lines[0] == "| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | tt, 2 seeds | Bench |"
+    gain = figure_cells(lines, "Gain of test charge at the mid codes, before trim")
+    assert [gain[corner] for corner in ("tt", "ss_cold", "ss_hot", "ff_hot")] == ["10.41", "not run", "10.26", "not run"]
+    assert gain["Unit"] == "mV/fC" and gain["Bench"] == "tester"
+    kick = figure_cells(lines, "Output step when tp_en rises with vtp at rest")
+    assert (kick["tt"], kick["ss_cold"], kick["tt, 2 seeds"]) == ("0.030", "0.054", "not run")
+    assert figure_cells(lines, "ENC at 5 pF integrated from 0.1 Hz")["tt"] == "184.9"
+    assert figure_cells(lines, "ENC at 5 pF integrated from 0.1 Hz")["ss_hot"] == "206.6"
+    assert figure_cells(lines, "Peak at 100 fC of detector charge, trimmed codes")["ff_hot"] == "1100.3"
+    codes = [figure_cells(lines, f"{kind} code found by the tester") for kind in ("Peaking", "Gain")]
+    assert [(cells["tt"], cells["ss_hot"]) for cells in codes] == [("3", "1"), ("1", "2")]
+
+
+def test_seed_column_spans_the_seeds_in_either_order(tmp_path):
+    spans = {}
+    for swap in (False, True):
+        folder = copy_figures(tmp_path, f"swap_{swap}")
+        if swap:
+            first, second = folder / "tester" / "tt_sample_1", folder / "tester" / "tt_sample_2"
+            first.rename(folder / "tester" / "held")
+            second.rename(first)
+            (folder / "tester" / "held").rename(second)
+        lines = figures_lines([folder])
+        spans[swap] = [figure_cells(lines, about)["tt, 2 seeds"] for about in
+                       ("Gain of test charge at the mid codes, before trim", "Gain code found by the tester", "Peaking code found by the tester")]
+    assert spans[False] == spans[True] == ["10.32 to 10.44", "1 to 2", "3"]
+
+
+@pytest.mark.parametrize("values", [(10.32, 10.44), (10.44, 10.32)])
+def test_span_of_two_values_in_either_order(values):
+    assert datasheet.span_text(values, 2) == "10.32 to 10.44"
+    assert datasheet.span_text([values[0]] * 2, 1) == f"{values[0]:.1f}"
+
+
+@pytest.mark.parametrize("path, old, new, message", [
+    ("tester/tt/command.log", "untrimmed_gain_mv_fc = 10.41", "untrimmed_gain_mv_fc = ten", "not a number"),
+    ("tester/tt/command.log", "untrimmed_gain_mv_fc = 10.41", "untrimmed_gain_mv_fc = nan", "not finite"),
+    ("tester/tt/command.log", "untrimmed_gain_mv_fc = 10.41", "untrimmed_gain_mv_fc 10.41", "printed no untrimmed_gain_mv_fc"),
+    ("tester/tt/command.log", "ptrim_code = 3", "ptrim_code = 3\nptrim_code = 4", "printed twice"),
+    ("pulse/ss_cold/post.log", "tp_en_kick_mv = 0.054", "", "printed no tp_en_kick_mv"),
+])
+def test_garbled_bench_log_fails(tmp_path, capsys, path, old, new, message):
+    folder = copy_figures(tmp_path)
+    log = folder / path
+    assert old in log.read_text()
+    log.write_text(log.read_text().replace(old, new, 1))
+    document = tmp_path / "sheet.md"
+    document.write_text(f"{datasheet.FIGURES_BEGIN}\nold\n{datasheet.FIGURES_END}\n")
+    assert datasheet.main([str(folder), "--command", "signoff run x", "--commit", "abc1234", "--figures", str(document)]) == 1
+    assert message in capsys.readouterr().err
+    assert "old" in document.read_text()
+
+
+def test_missing_log_and_strange_run_folder_fail(tmp_path):
+    folder = copy_figures(tmp_path)
+    (folder / "noise" / "ss_hot" / "command.log").unlink()
+    with pytest.raises(datasheet.TableError, match="no such file"):
+        figures_lines([folder])
+    folder = copy_figures(tmp_path, "renamed")
+    (folder / "tester" / "tt_sample_2").rename(folder / "tester" / "tt_seed_2")
+    with pytest.raises(datasheet.TableError, match="neither a corner"):
+        figures_lines([folder])
+
+
+def test_no_bench_runs_fail():
+    with pytest.raises(datasheet.TableError, match="no runs of tester"):
+        figures_lines([CASE])
+
+
+def test_a_bench_run_given_by_two_folders_fails(tmp_path):
+    first, second = copy_figures(tmp_path, "first"), copy_figures(tmp_path, "second")
+    with pytest.raises(datasheet.TableError, match="also in an earlier folder"):
+        figures_lines([first, second])
+
+
+def test_figures_written_between_their_markers_with_command_and_commit(tmp_path, capsys):
+    document = tmp_path / "sheet.md"
+    document.write_text(f"# Sheet\n\n{datasheet.FIGURES_BEGIN}\nold figures\n{datasheet.FIGURES_END}\n\nAfter.\n")
+    arguments = [str(FIGURES_CASE), "--command", "signoff run signoff/topcsa.toml", "--commit", "abc1234"]
+    assert datasheet.main(arguments + ["--figures", str(document)]) == 0
+    text = document.read_text()
+    assert "old figures" not in text and text.endswith("After.\n")
+    assert "| Peak at 100 fC of detector charge, trimmed codes | mV |" in text
+    assert "from `signoff run signoff/topcsa.toml`, at commit abc1234." in text
+    capsys.readouterr()
+    # A document without the markers stops the run before any document is written.
+    other = tmp_path / "other.md"
+    other.write_text("# Without markers\n")
+    document.write_text(f"{datasheet.FIGURES_BEGIN}\nold figures\n{datasheet.FIGURES_END}\n")
+    assert datasheet.main(arguments + ["--figures", str(document), "--figures", str(other)]) == 1
+    assert "markers" in capsys.readouterr().err
+    assert "old figures" in document.read_text()
+
+
+def test_commit_is_the_checked_out_one_or_a_given_hash(capsys):
+    assert len(datasheet.head_commit()) >= 7
+    int(datasheet.head_commit(), 16)
+    assert datasheet.main([str(CASE), "--command", "signoff run x", "--commit", "HEAD~1"]) == 1
+    assert "not a commit hash" in capsys.readouterr().err
+
+
+def test_both_tables_written_into_one_document(tmp_path, capsys):
+    run = copy_figures(tmp_path)
+    shutil.copy(CASE / "values.csv", run / "values.csv")
+    shutil.copy(CASE / "table.md", run / "table.md")
+    document = tmp_path / "sheet.md"
+    document.write_text(f"{datasheet.BEGIN}\nold table\n{datasheet.END}\n\n{datasheet.FIGURES_BEGIN}\nold figures\n{datasheet.FIGURES_END}\n")
+    assert datasheet.main([str(run), "--command", "signoff run signoff/topcsa.toml", "--commit", "abc1234",
+                           "--update", str(document), "--figures", str(document)]) == 0
+    text = document.read_text()
+    assert "old table" not in text and "old figures" not in text
+    assert "| enc | ENC at 5 pF" in text and "| ENC at 5 pF integrated from 0.1 Hz | e- | 184.9 |" in text
+    assert text.count("at commit abc1234.") == 2
