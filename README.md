@@ -39,11 +39,11 @@ The CSA's continuous reset is a subthreshold PMOS (Mf) whose 40 copies feed the 
 | bias | xschem/bias.sch |
 | PZ stage, biquad, output pole, channel | spice/pzstage.spice, spice/biquad.spice, spice/outpole.spice, spice/channel.spice |
 
-At tt the channel draws 903 uA (power bench, extracted CSA), of which the CSA takes 515 uA (csa_dc bench on its schematic, 80 uA of it in the Cpz follower), the bias block 71 uA (bias_dc), and the OTAs and the buffer the remaining 317 uA. The OTAs and the buffer draw more than the plan's 2 x 60 and 100 uA, because their noise lines and the buffer's slew at full scale needed it, and the channel stays under the power row.
+The OTAs and the buffer are biased above the plan's 2 x 60 and 100 uA, because their noise lines and the buffer's slew at full scale needed it, and the channel's power stays under its row (results below).
 
 ## Results
 
-Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from the `signoff run signoff/topcsa.toml` (SIGNOFF PASS) of a clean-clone `.ci/run` on the commit that added the blocks' nodesets, with the CSA extracted from its layout (capacitance only) and the other blocks as schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
+Each value is the worst over the four corners of the specification (tt; ss_cold at 1.71 V and -40 C; ss_hot at 1.71 V and 85 C; ff_hot at 1.89 V and 85 C, with the passives at their matching corners), or over ten mismatch seeds at tt where the row says so. They come from the `signoff run signoff/topcsa.toml` (SIGNOFF PASS) of the clean-clone `.ci/run` whose times doc/ci_time.md records under After, and were committed with that record in 172bde2. The CSA is extracted from its layout (capacitance only) and the other blocks are schematics, and `signoff sim signoff/topcsa.toml BENCH --corner CORNER` repeats any of them. Linearity and undershoot run at the corner's trimmed codes, which the production tester's own search finds first.
 
 | Row | Limit | Value | At | Netlist | Status |
 |---|---|---|---|---|---|
@@ -65,22 +65,26 @@ Each value is the worst over the four corners of the specification (tt; ss_cold 
 | model | at most 2% | 1.54% | ff_hot | model against extracted CSA | met |
 | csa_gm (own row) | at least 10 dB | 25.0 dB | tt, 0 pF | extracted CSA | met |
 | shaper_gm (own row) | at least 10 dB | 10.9 dB | ss_cold | extracted CSA | met |
-| enc_stretch (stretch) | at most 180 e- | 184.0 e- (179.0 on the CSA's schematic) | tt | extracted CSA | missed |
+| enc_stretch (stretch) | at most 180 e- | 184.0 e- | tt | extracted CSA | missed |
 | baseline_mismatch (stretch) | at most 20 mV | 10.6 mV | tt, 10 seeds | extracted CSA | met |
 
 The same run plants two circuit faults in copies of the project and sees each caught: the OTA's Miller capacitor on the wrong node (tests/faults/ota_miller_on_first.patch) fails shaper_pm, and the output pole's trim bus wired in reverse bit order in the channel (tests/faults/outpole_ptrim_reversed.patch) fails the model row, because the model's block runs drive the output pole's own pins.
 
-The drawn CSA alone is signed off by `signoff run signoff/csa.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and csa_pm of 64.2 deg or more on the extracted block with the PZ stage as its load (ss_cold, 0 pF), with a planted open in the MIM array caught by LVS.
+The drawn CSA alone is signed off by `signoff run signoff/csa.toml` (SIGNOFF PASS): zero DRC errors in KLayout's deck and Magic's full rules, an LVS match, and the csa_pm row met on the extracted block with the PZ stage as its load, with a planted open in the MIM array caught by LVS. That DRC leaves two sets of rules unchecked. It runs no antenna rules, and it runs the density rules only on a cell marked density = true (a finished tile), which the CSA is not (`signoff help drawn`). The CSA's antennas and densities have therefore not been checked.
 
-The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the figure from 0.1 Hz beside it (185.0 e- at tt against 184.0). It adds the shot noise that the kit's models leave out of the subthreshold reset device and its copies, measured on Mf alone at each corner. With the extracted CSA at tt (`make noise-breakdown`), the CSA gives 136 e- of the total, the detector's leakage 76 e-, the PZ stage 65 e-, the biquad 59 e-, the buffer 40 e- with 8 e- from its output pole, and the bias block 19 e-. The Verilog-A model gives the ENC against detector capacitance from 1 to 20 pF at tt and ss_hot (`make enc-cdet`, doc/enc_cdet.md): 183.8 e- at 5 pF and tt against the transistors' 184.0 e-, and 250 e- is reached near 12 pF at tt and 9 pF at ss_hot. Its linearity in 1 fC steps at tt is in doc/linearity.md (`make linearity-record`).
+The noise bench integrates from 10 Hz, where the readout's baseline tracking sets the band, and prints the figure from 0.1 Hz beside it, which the datasheet's table of bench figures gives for each corner. It adds the shot noise that the kit's models leave out of the subthreshold reset device and its copies, measured on Mf alone at each corner. The datasheet also splits the ENC at tt by block (`make noise-breakdown`). The Verilog-A model gives the ENC against detector capacitance from 1 to 20 pF at tt and ss_hot, and the capacitance at which it reaches 250 e-, in doc/enc_cdet.md (`make enc-cdet`). Its linearity in 1 fC steps at tt is in doc/linearity.md (`make linearity-record`).
 
-The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. Before trim, the test-charge gain at the mid codes spans 10.17 (ff_hot) to 10.39 mV/fC (tt), about 4% high because the input's wiring adds to Ctest, and the peaking time 0.83 (ff_hot) to 1.31 us (ss_hot). The searches end at peaking codes 1 (ss_cold, ss_hot) and 6 (ff_hot), and at gain codes 0 to 2. At ff_hot the gain search reaches its lowest code, with 10.27 mV/fC at 27 C. At ss_hot the held gain loses 2.3% from 27 C to 85 C (9.94 to 9.71 mV/fC), so the gain row has 0.01 mV/fC of margin there. At the 100 fC full scale the detector gain follows C1's absolute value, so the peak (linearity bench, trimmed codes) is 798 mV at ss_hot and 1100 mV at ff_hot. Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us, and the baseline moves 1.6 mV or less during the return. Raising tp_en with vtp at rest moves the output by 0.05 mV or less (pulse bench).
+The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. The datasheet's table of bench figures gives, for each corner and the mismatch seeds, the codes at which the searches end, the gain and peaking time at the mid codes before trim, and the trimmed figures at 27 C, under the commands and the commit of the runs that printed them. The test charge reads high before trim, because the input's wiring adds to Ctest, and at ff_hot the gain search ends at its lowest code.
+
+The held gain falls as the temperature rises from 27 C to 85 C, and at ss_hot it leaves the gain row under mismatch. In the design review's run of `signoff sim signoff/topcsa.toml tester --corner ss_hot`, 5 of 10 seeds end under 9.7 mV/fC, down to 9.356 mV/fC. The gain_mismatch row draws its seeds at tt only, so the sign-off does not see this miss, which stays open in signoff/pending until it is met.
+
+At the 100 fC full scale the detector gain follows C1's absolute value, so the peak of detector charge moves with the cap corner (the linearity bench's peak at 100 fC among the bench figures). Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us. The baseline's movement during that return, and the output's step when tp_en rises with vtp at rest, are among the bench figures too.
 
 The crossings that the ranges allow (sf and fs at 27 C, ff at 1.71 V and 85 C, ss at 1.89 V and -40 C, and the passives against the transistors) are run outside CI by `make crossings`, with a run that moves vg1 by +/-50 mV, and recorded in doc/crossings.md. The PZ copy ratio over 100 seeds is recorded in doc/copy_ratio.md (`make copy-ratio`, on the CSA's schematic). The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 
 ## Layout of the CSA
 
-layout/csa.tcl draws the CSA in Magic from the kit's device generators, joined by straight wires in two bands of m2 tracks (`make layout` writes build/layout/csa.gds). The Cf, Ctest and Cpz units form one common-centroid MIM array of 23 by 19 units inside a ring of dummies. Mf and its 40 copies form one array of 5 rows of 9 units with Mf at the centre and dummies at the row ends, in one well tied to s. The input device has 291 interdigitated fingers with its gate strapped at both ends. The cell measures 680 by 309 um (210,000 um2, `signoff run signoff/csa.toml`). doc/plots/csa_layout.png is generated from the built layout by `make layout-plot` (layout/plot.py).
+layout/csa.tcl draws the CSA in Magic from the kit's device generators, joined by straight wires in two bands of m2 tracks (`make layout` writes build/layout/csa.gds). The Cf, Ctest and Cpz units form one common-centroid MIM array of 23 by 19 units inside a ring of dummies. Mf and its 40 copies form one array of 5 rows of 9 units with Mf at the centre and dummies at the row ends, in one well tied to s. The input device has 291 interdigitated fingers with its gate strapped at both ends. The cell measures 680 by 309 um, the bounding box of build/layout/csa.gds as `make layout` draws it at commit 4782c68. doc/plots/csa_layout.png is generated from the built layout by `make layout-plot` (layout/plot.py).
 
 ## Building and running
 
@@ -98,9 +102,9 @@ Run the tests and the whole sign-off, as CI does (`.ci/run` runs the first comma
 make test
 ```
 
-`.ci/run` prints its wall time at the end. A clean clone with an empty HOME took 8 min 34 s on 8 cores (514 s, against 851 s before the nodesets, doc/ci_time.md). Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run of `signoff run` needs gmin stepping (the block benches outside CI still do), and both configurations set reltol to 1e-4, at which the pulse bench's operating point at tt lands within 2 uV of the solution that gmin stepping found. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
+`.ci/run` prints its wall time at the end, and doc/ci_time.md records it for a clean clone with an empty HOME, before and after the nodesets. Every channel bench starts ngspice's operating point from the blocks' nodesets (spice/nodesets/, written by `make nodesets` from the operating point at ss_cold), so no run of `signoff run` needs gmin stepping (the block benches outside CI still do), and both configurations set reltol to 1e-4, so that Newton's method lands on the reset's operating point rather than near it. doc/ci_time.md gives each bench's share of CI's time, before and after these, and the row figures of both.
 
-Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
+Other targets are `make noise-breakdown` (each element's share of the output noise, also above 1 MHz), `make trim-sweep` (gain and peaking time at all 64 codes), `make loop-steps` (small closed-loop steps at vo and v1), `make reset-device` (Mf's white noise against 2qI), `make sizing` (the inversion-coefficient choice of the CSA's input device), `make nodesets` (the blocks' nodesets from the operating point at ss_cold), `make copy-ratio` (100 seeds of the PZ copy ratio), `make crossings` (the crossing corners and the vg1 shift), `make model` (the Verilog-A model, which `make test` builds too), `make enc-cdet` and `make linearity-record` (the model's records), `make plots` (the datasheet's simulated plots), `make least-leakage` (start-up against the leakage) and `make datasheet-table` (the datasheet's results table and bench figures from the last `signoff run`). The design runs take `CORNER=ss_hot` for another corner.
 
 ## Layout of the project
 
@@ -111,7 +115,7 @@ Other targets are `make noise-breakdown` (each element's share of the output noi
 | spice/ | stage and channel netlists above the leaves, and the blocks' nodesets (generated) |
 | model/ | the Verilog-A model of the channel |
 | benches/ | ngspice testbenches and the channel fixture (detector, pad, pins, load) |
-| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet table and plots, nodesets, CI time record |
+| topcsa/ | Python: input sizing, shape factors, production tester, ENC, measurements, model fitting, records, datasheet tables and plots, nodesets, CI time record |
 | signoff/ | configurations, the locked limits, pending list |
 | crossings/ | the crossing corners and the vg1 shift run, outside CI |
 | tests/ | pytest, with tests/cases for the inputs that the tests write and tests/faults for the planted faults |

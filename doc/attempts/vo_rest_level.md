@@ -1,17 +1,32 @@
 # CSA output rest level (design review R12)
 
-The review asked that vo's rest level not follow the input, which moves from 0.70 V (ss_cold) to 1.22 V (ff_hot) with the input device's Vsg. Three constraints meet at s, the follower's node that drives Mf, its copies and Cpz:
+The review asked that vo's rest level not follow the input, which moves with the input device's Vsg from ss_cold to ff_hot. Three constraints meet at s, the follower's node that drives Mf, its copies and Cpz:
 
 - s must rest at least 150 mV above the input, so that Mf is saturated.
 - s at the 100 fC peak must stay under vdd less MPF's saturation voltage.
 - s is one follower Vsg above vo, and that Vsg is smallest at ff_hot, where the input is highest.
 
-With the follower's gain near 1 and a fixed vo, no common window remains unless the swing at vo is under about 0.15 V. Each attempt below was run on the CSA schematic with `signoff sim signoff/topcsa.toml csa_headroom --corner CORNER` at the four corners.
+With the follower's gain near 1 and a fixed vo, no common window remains unless the swing at vo is under about 0.15 V.
 
-| Attempt | Change | vo at rest over the corners | Least margin |
+## Attempts
+
+Each attempt was run on the CSA schematic with the csa_headroom bench at the four corners. The first two were run on working trees that were not kept, so their figures are not repeated here.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | vgf from a replica of M1 less a resistor drop, holding s near vdd - 0.45 V, 40 uA follower | MPC and MPF out of saturation at the ff_hot peak |
+| 2 | MPF widened, 80 uA follower | MNC out of saturation at ss_hot |
+| 3 | Cf of 10 units (0.2 V at 100 fC), MPC, MPB2 and RG resized | every margin positive |
+
+## Design
+
+The third attempt is the design. `signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic` at commit 4782c68 gives these figures (in_rest, vo_rest and sat_margin_min_mv in each run's run.log).
+
+| Corner | Input at rest (V) | vo at rest (V) | Least saturation margin (mV) |
 |---|---|---|---|
-| 1 | vgf from a replica of M1 less a resistor drop, holding s near vdd - 0.45 V, 40 uA follower | 0.546 to 1.184 V | MPC -167 mV and MPF -44 mV at the ff_hot peak |
-| 2 | MPF widened, 80 uA follower | 0.471 to 1.085 V | MNC -30 mV at ss_hot |
-| 3 | Cf of 10 units (0.2 V at 100 fC), MPC, MPB2 and RG resized | 0.533 to 1.171 V | every margin positive, least 14 mV (MPF at the ff_hot peak) |
+| tt | 0.965 | 0.844 | 82.7 (MN1 at rest) |
+| ss_cold | 0.699 | 0.533 | 56.3 (MNC at rest) |
+| ss_hot | 0.970 | 0.693 | 36.2 (MNC at rest) |
+| ff_hot | 1.214 | 1.172 | 14.3 (MPF at the peak) |
 
-The third attempt is the design. vo no longer tracks the input directly, but it still moves 0.64 V over the corners. The review item stays open on this point. Every saturation margin is positive at the four corners and at the crossings sf and fs at 27 C, ff at 1.71 V and 85 C, and ss at 1.89 V and -40 C. The passive crossings miss (`make crossings`, doc/crossings.md): MPF at the 100 fC peak by 7.8 mV with ss and the passives low at -40 C, and Mf at rest by 39 mV with ff and the passives high at 85 C. vgf is set by 2 uA through RG, a res_high_po, so its 0.46 V drop moves by 15% with the res corner while the input does not. A drop that tracks the input device rather than the resistor is the next step.
+vo no longer tracks the input directly, but it still moves by more than half a volt over the corners, and the review item stays open on this point. Every saturation margin is positive at the four corners. The crossing record (`make crossings`) adds the crossings sf and fs at 27 C, ff at 1.71 V and 85 C, and ss at 1.89 V and -40 C, where every margin is positive too, and two passive crossings that miss: MPF at the 100 fC peak with ss and the passives low at -40 C, and Mf at rest with ff and the passives high at 85 C. vgf is set by 2 uA through RG, a res_high_po, so its drop moves with the res corner while the input does not. A drop that tracks the input device rather than the resistor is the next step.
