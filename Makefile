@@ -132,9 +132,9 @@ plots: netlist layout layout-plot
 	$(TRIM_RUN)
 	python3 -m topcsa.plots trim $(RUNS).trim_sweep/spec/trim_sweep/tt doc/plots/trim_map.png --command "$(TRIM_RUN)"
 
-# The results table and the table of bench figures of doc/datasheet.md, from the last whole sign-off run
+# The results tables of doc/datasheet.md and README.md and the datasheet's bench figures, from the last whole sign-off run
 datasheet-table:
-	python3 -m topcsa.datasheet build/signoff/topcsa/spec --update doc/datasheet.md --figures doc/datasheet.md
+	python3 -m topcsa.datasheet build/signoff/topcsa/spec --update doc/datasheet.md --update README.md --figures doc/datasheet.md
 
 # Start-up at 5 pF with the detector leakage stepped down, at tt and ss_cold
 LEAKAGE_RUN := signoff sim signoff/topcsa.toml startup --corner tt,ss_cold --samples 0 --at cdet=5e-12 --at ileak=1e-9,1e-10,3e-11,1e-11,1e-12,0

@@ -151,6 +151,19 @@ def test_table_written_between_markers(tmp_path, capsys):
     assert "markers" in capsys.readouterr().err
 
 
+def test_table_written_into_each_document_or_none(tmp_path, capsys):
+    marked = f"# Sheet\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n"
+    first, second = tmp_path / "sheet.md", tmp_path / "readme.md"
+    first.write_text(marked)
+    second.write_text(marked.replace("# Sheet", "# Readme"))
+    assert datasheet.main([str(CASE), "--command", "x", "--commit", "abc1234", "--update", str(first), "--update", str(second)]) == 0
+    assert all("old table" not in path.read_text() and "| enc | ENC at 5 pF" in path.read_text() for path in (first, second))
+    first.write_text(marked)
+    second.write_text("# Readme without markers\n")
+    assert datasheet.main([str(CASE), "--command", "x", "--commit", "abc1234", "--update", str(first), "--update", str(second)]) == 1
+    assert "old table" in first.read_text() and "markers" in capsys.readouterr().err
+
+
 def test_command_read_from_the_folder_name(tmp_path):
     assert datasheet.default_command(tmp_path / "build/signoff/topcsa/spec") == "signoff run signoff/topcsa.toml"
     assert datasheet.default_command(tmp_path / "build/signoff/topcsa.sim.noise/spec") == "signoff sim signoff/topcsa.toml noise"

@@ -437,7 +437,7 @@ def main(argv=None):
     parser.add_argument("--command", action="append", help="the command that made each folder, in order (default: read from its name)")
     parser.add_argument("--schematic", action="store_true", help="the runs were made with --schematic")
     parser.add_argument("--commit", help="the commit named in the captions (default: git rev-parse --short HEAD)")
-    parser.add_argument("--update", metavar="DOCUMENT", help="write the table of rows between the markers of this document")
+    parser.add_argument("--update", metavar="DOCUMENT", action="append", default=[], help="write the table of rows between the markers of this document")
     parser.add_argument("--figures", metavar="DOCUMENT", action="append", default=[], help="write the table of bench figures between its markers of this document")
     args = parser.parse_args(argv)
     try:
@@ -451,7 +451,7 @@ def main(argv=None):
         figures = ""
         if args.figures:
             figures = "\n".join(figures_table(config, bench_runs(args.folders, config)) + [""] + figures_caption(args.folders, commands, commit))
-        writes = [(args.update, text, BEGIN, END)] * bool(args.update)
+        writes = [(document, text, BEGIN, END) for document in args.update]
         writes += [(document, figures, FIGURES_BEGIN, FIGURES_END) for document in args.figures]
         for document, _, begin, end in writes:
             marked(document, begin, end)
