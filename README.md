@@ -56,7 +56,7 @@ The noise bench integrates from 10 Hz, where the readout's baseline tracking set
 
 The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. The datasheet's table of bench figures gives, for each corner and the mismatch seeds, the codes at which the searches end, the gain and peaking time at the mid codes before trim, and the trimmed figures at 27 C, under the commands and the commit of the runs that printed them. The test charge reads high before trim, because the input's wiring adds to Ctest, and at ff_hot the gain search ends at its lowest code.
 
-The held gain falls as the temperature rises from 27 C to 85 C, and at ss_hot it leaves the gain row under mismatch. In the design review's run of `signoff sim signoff/topcsa.toml tester --corner ss_hot`, 5 of 10 seeds end under 9.7 mV/fC, down to 9.356 mV/fC. The gain_mismatch row draws its seeds at tt only, so the sign-off does not see this miss, which stays open in signoff/pending until it is met.
+The held gain falls as the temperature rises from 27 C to 85 C, and at ss_hot it leaves the gain row under mismatch. In `signoff sim signoff/topcsa.toml tester --corner tt,ss_hot` at commit e73f66c, 4 of the 10 seeds at ss_hot end under 9.7 mV/fC, down to 9.262 mV/fC, and at commit 4782c68, before the CSA's fingers were merged and so with other mismatch draws, 5 of 10 did, down to 9.356 mV/fC. The gain_mismatch row draws its seeds at tt only, so the sign-off does not see this miss, which stays open in signoff/pending until it is met.
 
 At the 100 fC full scale the detector gain follows C1's absolute value, so the peak of detector charge moves with the cap corner (the linearity bench's peak at 100 fC among the bench figures). Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us. The baseline's movement during that return, and the output's step when tp_en rises with vtp at rest, are among the bench figures too.
 
