@@ -209,8 +209,10 @@ R47 are open and stand in signoff/pending. Where a run is still to come, the tab
      - A converge bench carries only the product's nodesets and runs at the four corners, failing on stepping or on
        a nodeset on a missing node. A test writes the nodesets afresh from a levels run at ss_cold into a scratch
        folder and compares them with the committed files to 1 mV. Levels are written with no negative zero.
-     - ``tests/test_nodesets.py``. On a copy with the product's nodesets emptied it fails at the four corners
-       (2883, 3428, 2440 and 2160 iterations) and in the comparison. With one node renamed it fails on the warning.
+     - ``tests/test_nodesets.py``. On a copy of commit 72b1da4 with the product's nodesets emptied to their
+       headers it fails at the four corners (3018, 3335, 2600 and 2005 iterations of stepping at tt, ss_cold, ss_hot
+       and ff_hot) and in the comparison, and passes on the clean copy. With one node renamed it fails on the
+       warning (a copy of the tree before the merge).
    * - R39
      - The README's and the datasheet's prose gave figures from runs before the tolerance change, naming no run,
        and doc/attempts claimed that the ENC meets the 180 e- stretch at tt (184.0 misses it) and that undershoot
