@@ -224,7 +224,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text, devices = merge(read(args.extracted, "extracted netlist"), read(args.schematic, "schematic netlist"),
-                                 args.cell)
+                              args.cell)
     except MergeError as error:
         print(f"topcsa.merge: {error}", file=sys.stderr)
         return 1
