@@ -130,6 +130,6 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 ## Simulation time
 
 - Magic extracts each finger of a transistor as its own device, so the CSA's extracted netlist held 563 MOSFETs against 136 in its schematic, and a tester pulse at tt took several times as long as on the schematic. ngspice's time follows the device count, and the 465 wiring capacitors cost almost nothing. `make layout` now writes build/layout/csa_merged.spice from signoff's extraction (topcsa/merge.py). The fingers of each schematic transistor, which share a model, a length, a finger width, a gate, a bulk and a pair of source and drain nets, become one finger of the drawn width with mult and m set to their count, and the 14 shorted dummies of the Mf array become one such device. Capacitors, resistors and wiring pass unchanged. The channel configuration signs off on this netlist through the CSA's `extracted` key, which still requires the LVS match and Magic's capacitance, and signoff/csa.toml keeps signing off the layout as Magic writes it.
-- The first merge wrote each transistor as w = n times the finger width with nf = n, as the schematic does. At tt every figure agreed, but the ss_cold operating point moved by 8 mV on vo (0.523 V against 0.515 V, levels bench). The kit scales each corner's threshold shift by the instance's w (the factor 0.028 x 7/w + 0.972 of the pfet_01v8 at ss), so a finger of 5 um and a device of 1455 um get different shifts. Four fingers of the input device at ss carry 1.2% less current than one device of nf = 4 (tests/cases/merge/fingers.sp). One finger with mult = m = n gets the shift of a finger, its mismatch sigma falls with 1/sqrt(l w mult) as for n fingers drawn one by one, and ngspice multiplies it by m. The ss_cold levels then matched Magic's netlist to 0.1 uV.
+- The first merge wrote each transistor as w = n times the finger width with nf = n, as the schematic does. At tt every figure agreed, but the ss_cold operating point moved by 8 mV on vo (0.523 V against 0.515 V, `make nodesets` at commit abdb5d4, which runs `signoff sim signoff/topcsa.toml levels --corner ss_cold --samples 0` on the extracted CSA). The kit scales each corner's threshold shift by the instance's w (the factor 0.028 x 7/w + 0.972 of the pfet_01v8 at ss), so a finger of 5 um and a device of 1455 um get different shifts. Four fingers of the input device at ss carry 1.2% less current than one device of nf = 4 (tests/cases/merge/fingers.sp). One finger with mult = m = n gets the shift of a finger, its mismatch sigma falls with 1/sqrt(l w mult) as for n fingers drawn one by one, and ngspice multiplies it by m. The ss_cold levels then matched Magic's netlist within 0.1 nV at each of the 790 nodes that both netlists have (the same levels run at commit 5dd63c2, once with the merged netlist and once with the configuration of 4782c68).
 - One wide finger without nf or m stops ngspice with "could not find a valid modelname", because the kit's models are binned by finger width.
 - Each merged transistor draws one mismatch value where Magic's netlist drew one for each finger, with the same spread. The seeds of a mismatch run are therefore new draws after the merge, and doc/ci_time.md compares their figures as groups.
