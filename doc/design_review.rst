@@ -7,8 +7,8 @@ and the test or run that covers it. A second reading added S1 and S2. A review o
 its own on the landed netlists, added R10 to R22. A review of the second cut, with the CSA drawn, found R23 to R34.
 The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. A review of the
 operating points, the buffer and the project as a new user sees it found R35 to R42, and one of the channel under
-a detector's load found R43 to R48. The table carries R38 to R42 and R48, which are mended; R35 to R37 and R43 to
-R47 are open and stand in signoff/pending. Where a run is still to come, the table says so.
+a detector's load found R43 to R48. The table carries R38 to R42, R48 and R49, which are mended; R35 to R37 and
+R43 to R47 are open and stand in signoff/pending. Where a run is still to come, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ R47 are open and stand in signoff/pending. Where a run is still to come, the tab
        9.7 mV/fC) stood only in a pending row while the README claimed 0.01 mV/fC of margin.
      - medium
      - Prose figures come from the run that the document names, with its command and commit, or are removed. The
-       ss_hot mismatch result stands in the README and in the datasheet's open points.
+       held gain under mismatch at ss_hot is judged by rows of its own (R49).
      - The datasheet generator's test (``tests/test_datasheet.py``).
    * - R40
      - A user could not instantiate the macro from the README: no subcircuit name, port order or files to include,
@@ -257,3 +257,8 @@ R47 are open and stand in signoff/pending. Where a run is still to come, the tab
        required), and signoff/csa.toml signs off Magic's own netlist.
      - ``tests/test_merge.py``, the tester's time per pulse and the comparison of the row figures in
        doc/ci_time.md.
+   * - R49
+     - Held at 1.71 V on ss transistors, the gain fell to 9.26 mV/fC: the cascode MNC kept 0.1 V.
+     - medium
+     - vbn2 over a resistor that follows sn; four-unit bias sources.
+     - Rows gain_mismatch_slow, gain_mismatch_supply.

@@ -64,9 +64,9 @@ proc place {device x y params} {
 # round at 300 Hz at ff_hot. The test-pulse enables run as a pair between vss
 # and vtp, and swap places from one channel to the other so that the pair's
 # crossings under the bias straps carry equal charge of opposite sign.
-set tracks(N2) {vss vbn1 vbn2 vbp1f vdd vo vgf vgr snr sn}
+set tracks(N2) {vss vbn1 vbn2 vbp1f vdd vo vgf vgr snr sn snb2}
 set tracks(P2) {vdd vbp1 vbp2 vbp1f vbn1r vbn2r vbn1 vbn2 vss tp_en tp_enb vtp plate s casp vo vgr}
-set tracks(N1) {vss tp_enb tp_en vtp sn fold vo plate vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr}
+set tracks(N1) {vss tp_enb tp_en vtp sn fold vo plate vdd vbp1f vbn1 vbn2 ib vbp1 vbp2 vgf vbn1r vbn2r snr snb2}
 set tracks(P1) {fold vdd ing vss in vo s pz plate vgf}
 set gap 3.0
 
@@ -577,11 +577,11 @@ proc filter_cap {side a top bottom} {
 
 # ROW N1: NMOS
 mos N1 nfet_01v8 5 2 4 ib ib vss vss
-mos N1 nfet_01v8 4 2 1 vbp1 ib vss vss
+mos N1 nfet_01v8 4 2 4 vbp1 ib vss vss
 mos N1 nfet_01v8 4 2 1 vbp2 ib vss vss
 mos N1 nfet_01v8 4 2 1 vgf ib vss vss
 mos N1 nfet_01v8 16 4 1 vbn1r vbn1r snr vss
-mos N1 nfet_01v8 0.42 8 1 vbn2r vbn2r vss vss
+mos N1 nfet_01v8 4 8 1 vbn2r vbn2r snb2 vss
 chain N1 nfet_01v8 0.42 19 20 4 vdd vbp1 vbp1f vss
 mos N1 nfet_01v8 8.105 4 38 fold vbn1 sn vss
 mos N1 nfet_01v8 10 1 8 vo vbn2 fold vss
@@ -591,10 +591,10 @@ mos N1 nfet_01v8 2 0.15 1 plate tp_en vtp vss
 # ROW P2: PMOS
 mos P2 pfet_01v8_lvt 10 0.5 8 vss vo s s
 mos P2 pfet_01v8 2 1 40 s vbp1f vdd vdd
-mos P2 pfet_01v8 2 1 1 vbp1 vbp1 vdd vdd
+mos P2 pfet_01v8 2 1 4 vbp1 vbp1 vdd vdd
 mos P2 pfet_01v8 3 6 1 vbp2 vbp2 vdd vdd
 mos P2 pfet_01v8 2 1 12 vbn1r vbp1f vdd vdd
-mos P2 pfet_01v8 2 1 1 vbn2r vbp1f vdd vdd
+mos P2 pfet_01v8 2 1 4 vbn2r vbp1f vdd vdd
 chain P2 pfet_01v8_lvt 0.42 20 32 4 vss vbn1r vbn1 vdd
 chain P2 pfet_01v8_lvt 0.42 20 20 4 vss vbn2r vbn2 vdd
 mos P2 pfet_01v8 5 0.5 8 vo vbp2 casp vdd
@@ -608,6 +608,7 @@ mos P2 pfet_01v8 4 0.15 1 plate tp_en vdd vdd
 resistor N2 1.41 35.4 1 vss snr
 resistor N2 5.73 7.46 1 vss sn
 resistor N2 0.35 35.57 7 vgf vgr
+resistor N2 1.41 20 5 vss snb2
 foreach {a top bottom} {28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd 28.28 vbn1 vdd
         22.36 vbn1 vss 22.36 vbn1 vss 29.98 vbp1f vdd 29.98 vbp1f vdd
         28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss 28.3 vbp1f vss

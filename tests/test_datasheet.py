@@ -336,3 +336,38 @@ def test_both_tables_written_into_one_document(tmp_path, capsys):
     assert "old table" not in text and "old figures" not in text
     assert "| enc | ENC at 5 pF" in text and "| ENC at 5 pF integrated from 0.1 Hz | e- | 184.9 |" in text
     assert text.count("at commit abc1234.") == 2
+
+
+@pytest.mark.parametrize("name, place", [
+    ("ss_hot", ("ss_hot", None, {})),
+    ("ss_hot_sample_7", ("ss_hot", 7, {})),
+    ("ss_hot_temp_27.0_vdd_1.71_sample_3", ("ss_hot", 3, {"temp": "27.0", "vdd": "1.71"})),
+    ("tt_cdet_1e-11", ("tt", None, {"cdet": "1e-11"})),
+])
+def test_run_folders_name_their_corner_seed_and_conditions(name, place):
+    assert datasheet.run_place(name, ["tt", "ss_cold", "ss_hot", "ff_hot"], ["cdet", "temp", "vdd"]) == place
+
+
+@pytest.mark.parametrize("name", ["ss_hot_temp_27.0_vdd_sample_3", "ss_hot_sample_x", "ss_hot_", "tt_seed_2", "nokit_sample_1"])
+def test_garbled_run_folders_fail(name):
+    with pytest.raises(datasheet.TableError, match="neither a corner"):
+        datasheet.run_place(name, ["tt", "ss_cold", "ss_hot", "ff_hot"], ["cdet", "temp", "vdd"])
+
+
+@pytest.mark.parametrize("values", [(9.95, 9.78), (9.78, 9.95)])
+def test_worst_seed_names_its_conditions_in_either_order(values):
+    row = {"name": "gain_mismatch_supply", "min": 9.7, "max": 10.3}
+    places = ["ss_hot temp=27.0 vdd=1.8 sample 1", "ss_hot temp=27.0 vdd=1.71 sample 1"]
+    entries = list(zip(values, places, ["schematic"] * 2))
+    worst = places[values.index(9.78)].split()[2].replace("=", " ")
+    assert datasheet.corner_cell(row, entries) == f"9.78 (seed 1 of 2, temp 27.0, {worst})"
+
+
+def test_bench_figures_leave_out_runs_at_other_conditions(tmp_path):
+    folder = copy_figures(tmp_path)
+    shutil.copytree(folder / "tester" / "tt_sample_2", folder / "tester" / "tt_temp_27.0_vdd_1.71_sample_2")
+    config = datasheet.load_config()
+    assert "vdd" in config["parameters"]
+    runs = datasheet.bench_runs([folder], config)
+    assert all(len(key) == 3 for key in runs)
+    assert figures_lines([folder]) == figures_lines([FIGURES_CASE])

@@ -119,6 +119,30 @@ def test_a_state_already_measured_is_not_simulated_again(tmp_path):
 def test_trim_at_the_trim_conditions_measures_each_state_once(tmp_path):
     channel, runs = fake_channel(tmp_path)
     channel.return_shift = lambda *args: (1e-4, 1e3)
+    channel.cascode_room = lambda *args: 0.15
     result = tester.trim(channel, tester.TRIM_VDD, tester.TRIM_TEMP)
     assert len(runs) == len(set(runs))
     assert result["gain"] == result["trim_gain"] and result["untrimmed_gain"] == channel.measured[(3, 3, 1.8, 27.0, False)][0]
+
+
+def test_printed_values_are_read_by_name_and_garbage_refused():
+    text = "v(xdut.vo) = 5.330000e-01\nv(xdut.xcsa.fold) = 4.250000e-01\n"
+    values = tester.printed(text, (tester.CASCODE_DRAIN, tester.CASCODE_SOURCE))
+    assert values[tester.CASCODE_DRAIN] - values[tester.CASCODE_SOURCE] == pytest.approx(0.108)
+    swapped = "v(xdut.vo) = 4.250000e-01\nv(xdut.xcsa.fold) = 5.330000e-01\n"
+    values = tester.printed(swapped, (tester.CASCODE_DRAIN, tester.CASCODE_SOURCE))
+    assert values[tester.CASCODE_DRAIN] - values[tester.CASCODE_SOURCE] == pytest.approx(-0.108)
+    with pytest.raises(tester.TestError, match="no v\\(xdut.xcsa.fold\\)"):
+        tester.printed("v(xdut.vo) = 5.3e-01\n", (tester.CASCODE_DRAIN, tester.CASCODE_SOURCE))
+    with pytest.raises(tester.TestError, match="not a number"):
+        tester.printed("v(xdut.vo) = nan?\nv(xdut.xcsa.fold) = 0.4\n", (tester.CASCODE_DRAIN, tester.CASCODE_SOURCE))
+
+
+def test_cascode_room_on_a_divider(tmp_path):
+    """An operating point of known levels: vo at 0.6 V and fold at 0.4 V give 200 mV."""
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* divider\nv1 top 0 1.0\nr1 top xdut.vo 2k\nr2 xdut.vo xdut.xcsa.fold 1k\nr3 xdut.xcsa.fold 0 2k\n.end\n")
+    channel = tester.Channel.__new__(tester.Channel)
+    channel.set = lambda *args: None
+    with spice.Session(tmp_path / "run", deck) as channel.session:
+        assert channel.cascode_room(1, 2, 1.71, 27.0) == pytest.approx(0.2, abs=1e-6)

@@ -58,7 +58,8 @@ def load_config(path=CONFIG):
             raise TableError(f"{path}: {kind} {', '.join(twice)} given twice")
     if not rows or not corners:
         raise TableError(f"{path}: no rows or no corners")
-    return {"rows": rows, "corners": corners, "layouts": layouts, "logs": logs}
+    parameters = sorted({name for row in rows for name in row.get("at", {})})
+    return {"rows": rows, "corners": corners, "layouts": layouts, "logs": logs, "parameters": parameters}
 
 
 def held_at(row, corners):
@@ -193,9 +194,10 @@ def corner_cell(row, entries):
     if len(entries) == 1:
         return text
     _, sample, parameters = parse_where(where)
+    place = [f"{name} {value}" for name, value in parameters.items()]
     if sample is not None:
-        return f"{text} (seed {sample} of {len(entries)})"
-    return f"{text} ({', '.join(f'{name} {value}' for name, value in parameters.items())})"
+        place.insert(0, f"seed {sample} of {len(entries)}")
+    return f"{text} ({', '.join(place)})"
 
 
 def netlist_text(words, layouts, schematic):
@@ -317,14 +319,29 @@ FIGURES = [
 ]
 
 
-def run_place(name, corners):
-    """(corner, seed or None) of a run folder's name, such as tt or tt_sample_3."""
+def run_place(name, corners, known=()):
+    """(corner, seed or None, {parameter: text}) of a run folder's name, such as tt, tt_sample_3 or
+    ss_hot_temp_27.0_vdd_1.71_sample_3 (a row's at entries, as name and value pairs after the corner, each name
+    one of known)."""
     for corner in sorted(corners, key=len, reverse=True):
         if name == corner:
-            return corner, None
-        seed = name.removeprefix(f"{corner}_sample_")
-        if seed != name and seed.isdigit():
-            return corner, int(seed)
+            return corner, None, {}
+        if not name.startswith(f"{corner}_"):
+            continue
+        words = name.removeprefix(f"{corner}_").split("_")
+        seed = None
+        if len(words) >= 2 and words[-2] == "sample":
+            if not words[-1].isdigit():
+                break
+            seed, words = int(words[-1]), words[:-2]
+        if len(words) % 2 or any(not word for word in words):
+            break
+        parameters = dict(zip(words[::2], words[1::2]))
+        if any(key not in known for key in parameters):
+            break
+        if seed is None and not parameters:
+            break
+        return corner, seed, parameters
     raise TableError(f"run folder '{name}' is neither a corner nor a corner's sample")
 
 
@@ -360,7 +377,11 @@ def bench_runs(folders, config):
             if bench not in config["logs"]:
                 raise TableError(f"bench {bench} prints no figures in the configuration")
             for run in sorted(path for path in (Path(folder) / bench).iterdir() if path.is_dir()):
-                key = (bench, *run_place(run.name, config["corners"]))
+                corner, seed, parameters = run_place(run.name, config["corners"], config.get("parameters", ()))
+                # Runs at another supply or temperature (a row's at entries) belong to the results table alone.
+                if parameters:
+                    continue
+                key = (bench, corner, seed)
                 if key in runs:
                     raise TableError(f"{run}: {bench} at {run.name} is also in an earlier folder")
                 runs[key] = (printed_figures(run / config["logs"][bench]), run)
@@ -406,7 +427,8 @@ def figures_table(config, runs):
 def figures_caption(folders, commands, commit):
     first, *rest = sources(folders, commands, commit)
     notes = ("Each corner gives the figure that its nominal run printed, and a seeds column the least and greatest "
-             "over that corner's mismatch seeds. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).")
+             "over that corner's mismatch seeds, all at the corner's own supply and temperature; the results table gives the runs "
+             "that rows make at others. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).")
     return [f"{first} {notes}"] + rest
 
 

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,9 @@ STEP_AT, STOP = 3e-6, 7e-6
 RETURN_RATE = 1e3  # V/s
 RETURN_AFTER = 30e-6  # s after the step, once the pulse and its tail are over
 RETURN_WATCH = 50e-6  # s after the return
+# MNC, the folded cascode's NMOS cascode, keeps the CSA's open-loop gain only while vo - fold stays above its saturation
+# voltage; vo moves with the supply and fold does not, so the least room is at the low supply.
+CASCODE_DRAIN, CASCODE_SOURCE = "v(xdut.vo)", "v(xdut.xcsa.fold)"
 INSTANCE = "xdut vdd vss in out ibias vtp tp_en gtrim2 gtrim1 gtrim0 ptrim2 ptrim1 ptrim0 topcsa"
 
 DECK = """* topcsa production test
@@ -104,8 +108,28 @@ class Channel:
         shift = measure.return_shift(time, columns["v(out)"], columns["v(vtp)"], RETURN_WATCH)
         return shift["shift"], shift["rate"]
 
+    def cascode_room(self, ptrim, gtrim, vdd, temp):
+        """MNC's vo - fold in V at rest, from an operating point at these codes and conditions."""
+        self.set(ptrim, gtrim, vdd, temp)
+        values = printed(self.session.run(f"op\nprint {CASCODE_DRAIN} {CASCODE_SOURCE}"), (CASCODE_DRAIN, CASCODE_SOURCE))
+        return values[CASCODE_DRAIN] - values[CASCODE_SOURCE]
+
     def close(self):
         self.session.close()
+
+
+def printed(text, names):
+    """{name: value} of ngspice's 'name = number' lines for each of names; a name missing or not a number raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if match is None:
+            raise TestError(f"ngspice printed no {name}")
+        try:
+            found[name] = float(match.group(1))
+        except ValueError:
+            raise TestError(f"ngspice printed {name} = {match.group(1)}, which is not a number") from None
+    return found
 
 
 def search(measure_code, target, codes=CODES, start=MID_CODE):
@@ -159,12 +183,13 @@ def trim(channel, vdd, temp):
     trimmed_here = channel.measure(ptrim, gtrim, TRIM_VDD, TRIM_TEMP)
     held = channel.measure(ptrim, gtrim, vdd, temp)
     plain = channel.measure(MID_CODE, MID_CODE, vdd, temp)
+    cascode = channel.cascode_room(ptrim, gtrim, vdd, temp)
     shift, rate = channel.return_shift(ptrim, gtrim, vdd, temp)
     return {
         "return_shift": shift, "return_rate": rate, "ptrim": ptrim, "gtrim": gtrim, "gain": held[0], "peak_time": held[1],
         "trim_gain": trimmed_here[0], "trim_peak_time": trimmed_here[1],
         "untrimmed_gain": plain[0], "untrimmed_peak_time": plain[1],
-        "peaking_seen": peaking_seen, "gain_seen": gain_seen,
+        "peaking_seen": peaking_seen, "gain_seen": gain_seen, "cascode_room": cascode,
     }
 
 
@@ -221,6 +246,7 @@ def main(argv=None):
     print(f"untrimmed_peak_time_us = {1e6 * result['untrimmed_peak_time']:.6g}")
     print(f"gain_mv_fc = {result['gain']:.6g}")
     print(f"peak_time_us = {1e6 * result['peak_time']:.6g}")
+    print(f"mnc_vds_rest_mv = {1e3 * result['cascode_room']:.4g}")
     print(f"return_rate_mv_us = {1e-3 * result['return_rate']:.4g}")
     print(f"return_shift_mv = {1e3 * result['return_shift']:.4g}")
     return 0
