@@ -234,6 +234,8 @@ def test_bench_figures_at_each_corner():
     assert figure_cells(lines, "Peak at 100 fC of detector charge, trimmed codes")["ff_hot"] == "1100.3"
     codes = [figure_cells(lines, f"{kind} code found by the tester") for kind in ("Peaking", "Gain")]
     assert [(cells["tt"], cells["ss_hot"]) for cells in codes] == [("3", "1"), ("1", "2")]
+    cascode = figure_cells(lines, "Cascode MNC's vo - fold at rest, codes held at the corner")
+    assert (cascode["tt"], cascode["ss_hot"], cascode["tt, 2 seeds"], cascode["Unit"]) == ("389.6", "98.8", "355.3 to 380.1", "mV")
 
 
 def test_seed_column_spans_the_seeds_in_either_order(tmp_path):

@@ -313,6 +313,7 @@ FIGURES = [
     ("tester", "trim_gain_mv_fc", "Gain of test charge after trim, at 27 C and 1.8 V", "mV/fC", 2),
     ("tester", "trim_peak_time_us", "Peaking time after trim, at 27 C and 1.8 V", "us", 3),
     ("tester", "return_shift_mv", "Baseline shift while vtp returns to vdd and for 50 us after", "mV", 2),
+    ("tester", "mnc_vds_rest_mv", "Cascode MNC's vo - fold at rest, codes held at the corner", "mV", 1),
     ("pulse", "tp_en_kick_mv", "Output step when tp_en rises with vtp at rest", "mV", 3),
     ("noise", "enc_0p1hz_e", "ENC at 5 pF integrated from 0.1 Hz", "e-", 1),
     ("linearity", "peak_100fc_mv", "Peak at 100 fC of detector charge, trimmed codes", "mV", 1),

@@ -41,28 +41,30 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_ho
 <!-- BEGIN RESULTS TABLE: make datasheet-table -->
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184 | 167.2 | 205.3 | 196 | extracted CSA | met |
-| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 10.01 | 9.827 | 9.713 | 10.22 | extracted CSA | met |
-| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 9.915 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| peaking | Peaking time after trim | 0.9 to 1.1 us | 0.9992 | 0.959 | 1.063 | 1.032 | extracted CSA | met |
-| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9934 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1939 | 0.1731 | 0.212 | 0.34 | extracted CSA | met |
-| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.001507 | 0 | 2.03e-05 | extracted CSA | met |
-| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.004429 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 64.6 (cdet 0.0) | 64.21 (cdet 0.0) | 69.88 (cdet 0.0) | 66.84 (cdet 0.0) | extracted CSA | met |
-| power | Power at typical | at most 2 mW | 1.632 | n/a | n/a | n/a | extracted CSA | met |
-| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.8 | n/a | n/a | n/a | extracted CSA | met |
-| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.8 | 519.1 | 513.2 | 508.4 | extracted CSA | met |
+| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184.7 | 168.5 | 208.4 | 197.1 | extracted CSA | met |
+| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 9.998 | 9.865 | 9.85 | 10.2 | extracted CSA | met |
+| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 10.08 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| peaking | Peaking time after trim | 0.9 to 1.1 us | 0.9997 | 0.9594 | 1.064 | 1.033 | extracted CSA | met |
+| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9954 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1935 | 0.2088 | 0.1471 | 0.339 | extracted CSA | met |
+| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.00457 | 0 | 5.657e-05 | extracted CSA | met |
+| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.003927 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 63.16 (cdet 0.0) | 61.42 (cdet 0.0) | 63.46 (cdet 0.0) | 65.62 (cdet 0.0) | extracted CSA | met |
+| power | Power at typical | at most 2 mW | 1.651 | n/a | n/a | n/a | extracted CSA | met |
+| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.3 | n/a | n/a | n/a | extracted CSA | met |
+| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.3 | 521.1 | 520.4 | 507.7 | extracted CSA | met |
 | function_baseline | Output baseline, mid codes | 240 to 360 mV | 304.8 | 288.5 | 292.7 | 327.3 | extracted CSA | met |
 | shaper_pm | Least phase margin of the shaper and buffer loops | at least 45 deg | 54.44 | 57.46 | 55.88 | 56.42 | extracted CSA | met |
-| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 69.46 (cdet 1e-11) | 199 (cdet 1e-11) | 201.1 (cdet 1e-11) | 158.5 (cdet 1e-11) | extracted CSA | met |
-| model | Model against transistors, peak at 50 fC | at most 2% | 0.8828 | 0.3709 | 0.2559 | 1.544 | model against extracted CSA | met |
-| enc_stretch (stretch) | ENC at typical, stretch | at most 180 e- | 184 | n/a | n/a | n/a | extracted CSA | missed (stretch) |
-| baseline_mismatch (stretch) | Untrimmed baseline offset from 300 mV, ten mismatch seeds | at most 20 mV | 15.85 (seed 4 of 10) | n/a | n/a | n/a | extracted CSA | met (stretch) |
-| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 25.03 (cdet 0.0) | 26.93 (cdet 0.0) | 28.29 (cdet 0.0) | 25.41 (cdet 0.0) | extracted CSA | met |
+| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 64.01 (cdet 1e-11) | 217.6 (cdet 1e-11) | 113.9 (cdet 1e-11) | 148.8 (cdet 1e-11) | extracted CSA | met |
+| model | Model against transistors, peak at 50 fC | at most 2% | 0.8919 | 0.1537 | 0.8309 | 1.559 | model against extracted CSA | met |
+| enc_stretch (stretch) | ENC at typical, stretch | at most 180 e- | 184.7 | n/a | n/a | n/a | extracted CSA | missed (stretch) |
+| baseline_mismatch (stretch) | Untrimmed baseline offset from 300 mV, ten mismatch seeds | at most 20 mV | 11.25 (seed 2 of 10) | n/a | n/a | n/a | extracted CSA | met (stretch) |
+| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 26.1 (cdet 0.0) | 26.79 (cdet 0.0) | 26.78 (cdet 0.0) | 26.51 (cdet 0.0) | extracted CSA | met |
 | shaper_gm | Least gain margin of the shaper and buffer loops | at least 10 dB | 12.04 | 10.87 | 12.17 | 11.3 | extracted CSA | met |
+| gain_mismatch_slow | Gain after trim held at 1.71 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | 9.777 (seed 6 of 10) | 9.803 (seed 6 of 10) | n/a | extracted CSA | met |
+| gain_mismatch_supply | Gain after trim held at 27 C and 1.71 or 1.8 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | 9.792 (seed 6 of 20, temp 27.0, vdd 1.71) | n/a | extracted CSA | met |
 
-Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 72b1da4. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
+Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 01d19b1. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
 <!-- END RESULTS TABLE -->
 
 The table is generated by topcsa/datasheet.py. `make datasheet-table` regenerates it from the values.csv and table.md that `signoff run signoff/topcsa.toml` leaves in build/signoff/topcsa/spec. Its status is signoff's own verdict, and a row with no figure at a corner is printed as not run there.
@@ -72,20 +74,21 @@ The table is generated by topcsa/datasheet.py. `make datasheet-table` regenerate
 The benches print more figures than their rows judge. The table below gives those that the rest of this datasheet discusses, for each corner and for the mismatch seeds, and `make datasheet-table` regenerates it with the results table from the run folders under build/signoff/topcsa/spec. Its caption names the runs and the commit.
 
 <!-- BEGIN BENCH FIGURES: make datasheet-table -->
-| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | tt, 10 seeds | Bench |
-|---|---|---|---|---|---|---|---|
-| Peaking code found by the tester |  | 3 | 1 | 1 | 6 | 3 | tester |
-| Gain code found by the tester |  | 1 | 2 | 2 | 0 | 0 to 1 | tester |
-| Gain of test charge at the mid codes, before trim | mV/fC | 10.40 | 10.38 | 10.26 | 10.17 | 10.33 to 10.49 | tester |
-| Peaking time at the mid codes, before trim | us | 1.004 | 1.192 | 1.308 | 0.827 | 0.998 to 1.008 | tester |
-| Gain of test charge after trim, at 27 C and 1.8 V | mV/fC | 10.01 | 9.94 | 9.94 | 10.28 | 9.92 to 10.05 | tester |
-| Peaking time after trim, at 27 C and 1.8 V | us | 0.999 | 1.007 | 1.007 | 0.986 | 0.993 to 1.004 | tester |
-| Baseline shift while vtp returns to vdd and for 50 us after | mV | 1.43 | 1.32 | 1.42 | 1.55 | 1.39 to 1.44 | tester |
-| Output step when tp_en rises with vtp at rest | mV | 0.030 | 0.054 | 0.028 | 0.023 | 0.023 to 0.035 | pulse |
-| ENC at 5 pF integrated from 0.1 Hz | e- | 184.9 | 168.4 | 206.5 | 196.9 | not run | noise |
-| Peak at 100 fC of detector charge, trimmed codes | mV | 937.0 | 803.3 | 797.8 | 1100.4 | not run | linearity |
+| Figure | Unit | tt | ss_cold | ss_hot | ff_hot | tt, 10 seeds | ss_cold, 10 seeds | ss_hot, 10 seeds | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| Peaking code found by the tester |  | 3 | 1 | 1 | 6 | 3 | 1 | 1 | tester |
+| Gain code found by the tester |  | 1 | 2 | 2 | 0 | 1 | 2 to 3 | 2 to 3 | tester |
+| Gain of test charge at the mid codes, before trim | mV/fC | 10.39 | 10.42 | 10.41 | 10.16 | 10.32 to 10.47 | 10.32 to 10.51 | 10.35 to 10.49 | tester |
+| Peaking time at the mid codes, before trim | us | 1.004 | 1.193 | 1.309 | 0.828 | 1.000 to 1.008 | 1.187 to 1.197 | 1.304 to 1.313 | tester |
+| Gain of test charge after trim, at 27 C and 1.8 V | mV/fC | 10.00 | 9.94 | 9.94 | 10.26 | 9.94 to 10.08 | 9.88 to 10.11 | 9.88 to 10.11 | tester |
+| Peaking time after trim, at 27 C and 1.8 V | us | 1.000 | 1.008 | 1.008 | 0.987 | 0.995 to 1.003 | 1.002 to 1.014 | 1.002 to 1.014 | tester |
+| Baseline shift while vtp returns to vdd and for 50 us after | mV | 1.43 | 1.31 | 1.42 | 1.55 | 1.40 to 1.45 | 1.29 to 1.34 | 1.40 to 1.45 | tester |
+| Cascode MNC's vo - fold at rest, codes held at the corner | mV | 389.6 | 113.3 | 167.6 | 698.2 | 362.9 to 414.9 | 85.6 to 140.9 | 140.9 to 193.3 | tester |
+| Output step when tp_en rises with vtp at rest | mV | 0.032 | 0.063 | 0.031 | 0.020 | 0.025 to 0.037 | not run | not run | pulse |
+| ENC at 5 pF integrated from 0.1 Hz | e- | 185.6 | 169.5 | 209.5 | 197.9 | not run | not run | not run | noise |
+| Peak at 100 fC of detector charge, trimmed codes | mV | 936.1 | 805.0 | 804.8 | 1098.8 | not run | not run | not run | linearity |
 
-Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 72b1da4. Each corner gives the figure that its nominal run printed, and a seeds column the least and greatest over that corner's mismatch seeds. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).
+Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 01d19b1. Each corner gives the figure that its nominal run printed, and a seeds column the least and greatest over that corner's mismatch seeds, all at the corner's own supply and temperature; the results table gives the runs that rows make at others. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).
 <!-- END BENCH FIGURES -->
 
 ## Output pulse
@@ -200,7 +203,7 @@ The model's linearity in 1 fC steps at tt is the record Linearity in 1 fC steps 
 
 ![CSA layout](plots/csa_layout.png)
 
-Generated by `make layout-plot` (layout/plot.py) from the layout that `make layout` draws (layout/csa.tcl). The CSA measures 680 by 309 um, the bounding box of build/layout/csa.gds from `make layout` at commit 4782c68. Its Cf, Ctest and Cpz units form one common-centroid MIM array inside a ring of dummies, and Mf with its 40 copies one array of units with Mf at the centre. The rest of the channel is not drawn yet.
+Generated by `make layout-plot` (layout/plot.py) from the layout that `make layout` draws (layout/csa.tcl). The CSA measures 692 by 311 um, the bounding box of build/layout/csa.gds from `make layout` at commit 01d19b1. Its Cf, Ctest and Cpz units form one common-centroid MIM array inside a ring of dummies, and Mf with its 40 copies one array of units with Mf at the centre. The rest of the channel is not drawn yet.
 
 ## Open points
 

@@ -20,13 +20,13 @@ Each attempt was run on the CSA schematic with the csa_headroom bench at the fou
 
 ## Design
 
-The third attempt is the design. `signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic` at commit 4782c68 gives these figures (in_rest, vo_rest and sat_margin_min_mv in each run's run.log).
+The third attempt is the design, with the cascode bias of the record of the held gain at the low supply (doc/attempts/held_gain_low_supply.md). `signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --schematic` at commit 01d19b1 gives these figures (in_rest, vo_rest and sat_margin_min_mv in each run's run.log).
 
 | Corner | Input at rest (V) | vo at rest (V) | Least saturation margin (mV) |
 |---|---|---|---|
-| tt | 0.965 | 0.844 | 82.7 (MN1 at rest) |
-| ss_cold | 0.699 | 0.533 | 56.3 (MNC at rest) |
-| ss_hot | 0.970 | 0.693 | 36.2 (MNC at rest) |
-| ff_hot | 1.214 | 1.172 | 14.3 (MPF at the peak) |
+| tt | 0.967 | 0.844 | 39.6 (MN1 at rest) |
+| ss_cold | 0.699 | 0.533 | 32.9 (MN1 at rest) |
+| ss_hot | 0.972 | 0.693 | 37.0 (MN1 at rest) |
+| ff_hot | 1.216 | 1.172 | 14.6 (MPF at the peak) |
 
 vo no longer tracks the input directly, but it still moves by more than half a volt over the corners, and the review item stays open on this point. Every saturation margin is positive at the four corners. The crossing record (`make crossings`) adds the crossings sf and fs at 27 C, ff at 1.71 V and 85 C, and ss at 1.89 V and -40 C, where every margin is positive too, and two passive crossings that miss: MPF at the 100 fC peak with ss and the passives low at -40 C, and Mf at rest with ff and the passives high at 85 C. vgf is set by 2 uA through RG, a res_high_po, so its drop moves with the res corner while the input does not. A drop that tracks the input device rather than the resistor is the next step.
