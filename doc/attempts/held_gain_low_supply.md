@@ -32,15 +32,15 @@ Each attempt was run on a copy of the CSA's schematic in a scratch configuration
 |---|---|---|
 | 1 | MNB2 wider (0.55 um, then 1 um with L 16 um), so vbn2 and fold sit lower | MNC gained 70 to 90 mV, but MN1 left saturation at ss_cold (margin -9 mV nominal, -34 mV on a seed) |
 | 2 | follower MFOL twice as wide, so vo rests higher | vo rose 45 mV at ss_cold and the open-loop gain there doubled, but vo also rose 63 mV at ff_hot, where MPC's margin at the 100 fC peak fell from 66 to 4 mV |
-| 3 | cascode MNC with L 1.5 or 2 um at the same density | open-loop gain unchanged within 5% at ss_cold |
+| 3 | cascode MNC with L 1.5 or 2 um at the same density, with vbn2 over a resistor as in attempt 4 | open-loop gain unchanged within 5% at ss_cold |
 | 4 | vbn2 from MNB2 (W 4 um, L 8 um) over a res_high_po RB2, fed 8 uA by a four-unit MPB4; the PMOS reference pair MPB1 and MNB1 four times as wide; MNB5 and MPR four times as wide with RG a quarter as long, to halve the spread of s | every row held on the extracted CSA, but the peak at 50 fC fell 0.7% at tt and the undershoot rose from 0.0015% to 0.034% at ss_cold: with RG at 63 kohm the gates of Mf and its copies followed s less closely during a pulse. A pulse bench at tt on schematic copies put that loss on the vgf part alone |
 | 5 | attempt 4 without the change to MNB5, MPR and RG | kept, below |
 
-In attempt 5 fold follows sn through RB2, which is the same resistor type as RSN, and MNB2's lower overdrive gives vbn2 a smaller temperature coefficient, so MN1 keeps 33 to 44 mV of margin at the four corners and MNC takes the rest. The four-unit MPB4 and reference pair halve the mismatch of the current that sets vbn2. The channel draws about 12 uA more.
+In attempt 5 fold follows sn through RB2, which is the same resistor type as RSN, and MNB2's lower overdrive gives vbn2 a smaller temperature coefficient, so MN1 keeps 33 to 44 mV of margin at the four corners and MNC takes the rest. The four-unit MPB4 and reference pair halve the mismatch of the current that sets vbn2. The channel draws about 11 uA more (power at tt below).
 
 ## Design
 
-Attempt 5 is the design, drawn in layout/csa.tcl and extracted. `signoff sim signoff/topcsa.toml tester noise csa_loop startup undershoot linearity pulse power model shaper_loops` with it (the after column below) gave 9.777 to 9.976 mV/fC on the 20 seeds of gain_mismatch_slow and 9.792 to 10.107 mV/fC on those of gain_mismatch_supply. The held gain lay 0.5 to 1.6% under the gain at 27 C and 1.8 V, the most on seed 1 at ss_cold (10.107 trimmed, 9.947 held). From 1.8 V to 1.71 V at 27 C the seeds lost 0.7 to 1.4%, and at 1.71 V the temperature moved them by 0.3% at most. MNC's vo - fold at rest was 113.3 mV at ss_cold and 167.6 mV at ss_hot without mismatch, and 85.6 mV on the lowest seed. The results table gives the rows as the sign-off measured them.
+Attempt 5 is the design, drawn in layout/csa.tcl and extracted. `signoff sim signoff/topcsa.toml tester noise csa_loop startup undershoot linearity pulse power model shaper_loops` with it (the after column below) gave 9.777 to 9.976 mV/fC on the 20 seeds of gain_mismatch_slow and 9.792 to 10.107 mV/fC on those of gain_mismatch_supply. The held gain lay 0.5 to 1.6% under the gain at 27 C and 1.8 V, the most on seed 1 at ss_cold (10.107 trimmed, 9.947 held). From 1.8 V to 1.71 V at 27 C the seeds lost 0.7 to 1.4%, and at 1.71 V the temperature moved them by 0.2% at most. MNC's vo - fold at rest was 113.3 mV at ss_cold and 167.6 mV at ss_hot without mismatch, and 85.6 mV on the lowest seed. The results table gives the rows as the sign-off measured them.
 
 The other rows hold at each corner (the before figures from the results table at commit 72b1da4):
 
@@ -49,7 +49,7 @@ The other rows hold at each corner (the before figures from the results table at
 | ENC at ss_hot, tt (e-) | 205.3, 184.0 | 208.4, 184.7 |
 | csa_pm least (deg) | 64.2 at ss_cold | 61.4 at ss_cold |
 | start-up at ss_cold, 10 pF (us) | 199.0 | 217.6 |
-| undershoot least corner, seeds (%) | 0.0015, 0.0044 | 0.0046, 0.0039 |
+| undershoot, worst corner and worst seed (%) | 0.0015, 0.0044 | 0.0046, 0.0039 |
 | power at tt (mW) | 1.632 | 1.651 |
 
 `signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --schematic` gives a least saturation margin of 39.6, 32.9, 37.0 and 14.6 mV (MN1 at rest at the first three, MPF at the 100 fC peak at ff_hot), against 82.7, 56.3, 36.2 and 14.3 mV before.
