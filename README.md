@@ -82,7 +82,7 @@ The noise bench integrates from 10 Hz, where the readout's baseline tracking set
 
 The tester trims at 27 C and 1.8 V and holds its codes at the corner's own supply and temperature. The datasheet's table of bench figures gives, for each corner and the mismatch seeds, the codes at which the searches end, the gain and peaking time at the mid codes before trim, and the trimmed figures at 27 C, under the commands and the commit of the runs that printed them. The test charge reads high before trim, because the input's wiring adds to Ctest, and at ff_hot the gain search ends at its lowest code.
 
-The held gain is judged on ten seeds at the slow corners as well (rows gain_mismatch_slow and gain_mismatch_supply), because the CSA's cascode MNC has the least room at 1.71 V on slow transistors: vo rests one follower Vsg below s, about 0.45 V under vdd, so it moves with the supply. The tester prints MNC's vo - fold at rest beside the gain (mnc_vds_rest_mv). The record of this held gain (doc/attempts/held_gain_low_supply.md) gives the fault that those rows first showed and the change to the CSA's cascode bias that mends it.
+The held gain is also judged on ten seeds on slow transistors (rows gain_mismatch_slow and gain_mismatch_supply), where the CSA's cascode MNC has the least room, and the tester prints MNC's vo - fold at rest beside the gain (mnc_vds_rest_mv). The datasheet's Trim section says why, and doc/attempts/held_gain_low_supply.md gives the runs behind the cascode's bias.
 
 At the 100 fC full scale the detector gain follows C1's absolute value, so the peak of detector charge moves with the cap corner (the linearity bench's peak at 100 fC among the bench figures). Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, which are made of one unit size. The tester returns vtp at 1 mV/us. The baseline's movement during that return, and the output's step when tp_en rises with vtp at rest, are among the bench figures too.
 
