@@ -258,7 +258,7 @@ R43 to R47 are open and stand in signoff/pending. Where a run is still to come, 
      - ``tests/test_merge.py``, the tester's time per pulse and the comparison of the row figures in
        doc/ci_time.md.
    * - R49
-     - Held at 1.71 V on ss transistors, the gain fell to 9.26 mV/fC: the cascode MNC kept 0.1 V.
+     - Held at 1.71 V on ss transistors, the gain fell to 9.26 mV/fC (tester, 8cf0e13): the cascode MNC kept 0.1 V.
      - medium
      - vbn2 over a resistor that follows sn; four-unit bias sources.
      - Rows gain_mismatch_slow, gain_mismatch_supply.

@@ -98,8 +98,8 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 - The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
 - The input's wiring adds about 4% to Ctest, so the test-charge gain at the mid codes reads 10.17 to 10.40 mV/fC over the corners, and at ff_hot the gain search ends at code 0 with 10.28 mV/fC at 27 C. The gain codes have little room left at that corner.
 - Magic writes a MOS's drain and source in either order, so the noise bench counted 20 of the 40 PZ copies. The bench now reads each device with its terminal at in, or at s, as its drain.
-- Trimmed at 1.8 V and held at 1.71 V, the gain left its row on ss transistors under mismatch, down to 9.26 mV/fC at ss_hot (tester bench, rows gain_mismatch_slow and gain_mismatch_supply). vo moves one for one with the supply while fold was set from vss, so the cascode MNC kept about 0.1 V and the CSA's open-loop gain fell below 1000, and the 2 uA sources that set vbn2 and s added 13 to 15 mV rms each. vbn2 now sits one MNB2 Vgs over a res_high_po drop that follows sn, fed by a four-unit 8 uA source, and the PMOS reference runs four units wide. The held gain stays within 1.6% of its trimmed value on those seeds (doc/attempts/held_gain_low_supply.md).
-- A quarter of RG's 243 kohm, with four times the current, halved the spread of s but lowered the peak at 50 fC by 0.7% at tt: the gates of Mf and its 40 copies, tied to vgf, must follow s through their own capacitance during a pulse, and the lower resistance held them. RG keeps its value.
+- Trimmed at 1.8 V and held at 1.71 V, the gain left its row on ss transistors under mismatch, down to 9.26 mV/fC at ss_hot (tester bench, rows gain_mismatch_slow and gain_mismatch_supply). vo moves one for one with the supply while fold was set from vss, so the cascode MNC kept about 0.1 V and the CSA's open-loop gain fell below 1000, and the 2 uA sources that set vbn2 and s added 13 to 15 mV rms each (scratch operating point on the schematic). vbn2 now sits one MNB2 Vgs over a res_high_po drop that follows sn, fed by a four-unit 8 uA source, and the PMOS reference runs four units wide. The held gain stays within 1.6% of its trimmed value on those seeds (doc/attempts/held_gain_low_supply.md).
+- A quarter of RG's 243 kohm, with four times the current, halved the spread of s but lowered the peak at 50 fC by 0.7% at tt (pulse bench on schematic copies, scratch; 0.9% on the extracted CSA): the gates of Mf and its 40 copies, tied to vgf, must follow s through their own capacitance during a pulse, and the lower resistance held them. RG keeps its value.
 
 ## Model
 

@@ -4,7 +4,7 @@ The gain row holds the tester's codes, trimmed at 27 C and 1.8 V, over supply an
 
 ## The fault
 
-`signoff sim signoff/topcsa.toml tester` with the two rows added and the CSA of commit 8cf0e13 (extracted, merged):
+`signoff sim signoff/topcsa.toml tester` with the two rows added and the CSA of commit 8cf0e13 (extracted, merged), figures from each run's command.log:
 
 | Where | Held gain (mV/fC) | Gain at 27 C and 1.8 V | MNC vo - fold at rest (mV) |
 |---|---|---|---|
@@ -20,9 +20,9 @@ gain_mismatch_slow missed with 5 of 20 values outside, down to 9.262 mV/fC; gain
 
 ## Cause
 
-vo rests one follower Vsg below s, which sits about 0.45 V under vdd, so vo moves one for one with the supply. fold sits one MNC Vgs below vbn2, which MNB2 sets from vss. At 1.71 V on ss transistors MNC was left with about 0.1 V, near the edge of saturation for a device in weak inversion, and its output conductance rose five to seven times over tt. An operating-point estimate of the CSA's open-loop gain, gm1 times the cascode's output resistance, read 1186 at ss_cold and 746 at ss_hot against 5005 at tt on the schematic. With the 0.5 pF Cf and about 8 pF at the input, a gain of 746 leaves about 2% of the charge on the input, which a trim at 1.8 V does not see.
+vo rests one follower Vsg below s, which sits about 0.45 V under vdd, so vo moves one for one with the supply. fold sits one MNC Vgs below vbn2, which MNB2 sets from vss. At 1.71 V on ss transistors MNC was left with about 0.1 V, near the edge of saturation for a device in weak inversion, and its output conductance rose five to seven times over tt. An operating-point estimate of the CSA's open-loop gain, gm1 times the cascode's output resistance, read 1186 at ss_cold and 746 at ss_hot against 5005 at tt, on the schematic netlists of 8cf0e13 in a scratch deck that is not kept. With the 0.5 pF Cf and about 8 pF at the input, a gain of 746 leaves about 2% of the charge on the input, which a trim at 1.8 V does not see.
 
-Mismatch widened the spread. Over ten schematic seeds vbn2 varied by 14 to 15 mV rms and s by 12 to 13 mV rms. With an ideal 2 uA source in place of MPB4, vbn2's spread fell to 1.1 mV, so MPB4's current (W 2 um, L 1 um) set it. s followed the 2 uA that MNB5 pulls through the 243 kohm RG.
+Mismatch widened the spread. In the same scratch deck, over ten seeds on the schematic, vbn2 varied by 14 to 15 mV rms and s by 12 to 13 mV rms. With an ideal 2 uA source in place of MPB4, vbn2's spread fell to 1.1 mV, so MPB4's current (W 2 um, L 1 um) set it. s followed the 2 uA that MNB5 pulls through the 243 kohm RG.
 
 ## Attempts
 
@@ -40,7 +40,7 @@ In attempt 5 fold follows sn through RB2, which is the same resistor type as RSN
 
 ## Design
 
-Attempt 5 is the design, drawn in layout/csa.tcl and extracted. `signoff sim signoff/topcsa.toml tester noise csa_loop startup undershoot linearity pulse power model shaper_loops` with it (the after column below) gave 9.777 to 9.976 mV/fC on the 20 seeds of gain_mismatch_slow and 9.792 to 10.107 mV/fC on those of gain_mismatch_supply. The held gain lay 0.5 to 1.6% under the gain at 27 C and 1.8 V, the most on seed 1 at ss_cold (10.107 trimmed, 9.947 held). From 1.8 V to 1.71 V at 27 C the seeds lost 0.7 to 1.4%, and at 1.71 V the temperature moved them by 0.2% at most. MNC's vo - fold at rest was 113.3 mV at ss_cold and 167.6 mV at ss_hot without mismatch, and 85.6 mV on the lowest seed. The results table gives the rows as the sign-off measured them.
+Attempt 5 is the design, drawn in layout/csa.tcl and extracted. `signoff sim signoff/topcsa.toml tester noise csa_loop startup undershoot linearity pulse power model shaper_loops` on the tree of commit 01d19b1, extracted CSA (the after column below; its row figures equal the values.csv of the clean-clone `signoff run` that the results table reads), gave 9.777 to 9.976 mV/fC on the 20 seeds of gain_mismatch_slow and 9.792 to 10.107 mV/fC on those of gain_mismatch_supply. From the tester's command.log of the same runs, the held gain lay 0.5 to 1.6% under the gain at 27 C and 1.8 V, the most on seed 1 at ss_cold (10.107 trimmed, 9.947 held). From 1.8 V to 1.71 V at 27 C the seeds lost 0.7 to 1.4%, and at 1.71 V the temperature moved them by 0.2% at most. MNC's vo - fold at rest was 113.3 mV at ss_cold and 167.6 mV at ss_hot without mismatch, and 85.6 mV on the lowest seed. The results table gives the rows as the sign-off measured them.
 
 The other rows hold at each corner (the before figures from the results table at commit 72b1da4):
 
@@ -52,6 +52,6 @@ The other rows hold at each corner (the before figures from the results table at
 | undershoot, worst corner and worst seed (%) | 0.0015, 0.0044 | 0.0046, 0.0039 |
 | power at tt (mW) | 1.632 | 1.651 |
 
-`signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --schematic` gives a least saturation margin of 39.6, 32.9, 37.0 and 14.6 mV (MN1 at rest at the first three, MPF at the 100 fC peak at ff_hot), against 82.7, 56.3, 36.2 and 14.3 mV before.
+`signoff sim signoff/topcsa.toml csa_headroom --corner tt,ss_cold,ss_hot,ff_hot --schematic` (schematic netlists) gives a least saturation margin of 39.6, 32.9, 37.0 and 14.6 mV at 01d19b1 (MN1 at rest at the first three, MPF at the 100 fC peak at ff_hot), against 82.7, 56.3, 36.2 and 14.3 mV at 8cf0e13.
 
-The listed misses move by less than a tenth: enc_stretch from 184.0 to 184.7 e- at tt, and the CSA's noise lines (`signoff sim signoff/topcsa.toml noise_breakdown --corner tt --schematic`, grouped as doc/attempts/csa_noise_lines.md describes, with RB2 among the bias lines) from 63.1 to 65.2 e- for the sink, cascode and load and from 32.8 to 33.4 e- for the bias lines.
+The listed misses move by less than a tenth: enc_stretch from 184.0 to 184.7 e- at tt (extracted CSA), and the CSA's noise lines (`signoff sim signoff/topcsa.toml noise_breakdown --corner tt --schematic` at 8cf0e13 and 01d19b1, schematic netlists, grouped as doc/attempts/csa_noise_lines.md describes, with RB2 among the bias lines) from 63.1 to 65.2 e- for the sink, cascode and load and from 32.8 to 33.4 e- for the bias lines.
