@@ -7,7 +7,7 @@ and the test or run that covers it. A second reading added S1 and S2. A review o
 its own on the landed netlists, added R10 to R22. A review of the second cut, with the CSA drawn, found R23 to R34.
 The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. A review of the
 operating points, the buffer and the project as a new user sees it found R35 to R42, and one of the channel under
-a detector's load found R43 to R48. The table carries R38 to R42, R48 and R49, which are mended; R35 to R37 and
+a detector's load found R43 to R48. The table carries R38 to R42 and R48 to R50, which are mended; R35 to R37 and
 R43 to R47 are open and stand in signoff/pending. Where a run is still to come, the table says so.
 
 .. list-table::
@@ -172,7 +172,7 @@ R43 to R47 are open and stand in signoff/pending. Where a run is still to come, 
    * - R21
      - Ctest and C1 were units of 4.85 um and 20.26 um, so Ctest/C1 moved 2.9% across the cap corners.
      - low
-     - C1 is 133 units of the Ctest unit.
+     - C1 is 133 units of the CSA's 4.85 um unit, and Ctest's 4.70 um units follow its edge term within 0.3%.
      - The untrimmed gain spread that the tester prints.
    * - R22
      - The ENC integral's lower limit was not stated.
@@ -262,3 +262,8 @@ R43 to R47 are open and stand in signoff/pending. Where a run is still to come, 
      - medium
      - vbn2 over a resistor that follows sn; four-unit bias sources.
      - Rows gain_mismatch_slow, gain_mismatch_supply.
+   * - R50
+     - Every gain search at ff ended at code 0; held at -40 C, 1.89 V, gain reached 10.43 mV/fC (tester, d16cd8f).
+     - low
+     - Ctest's units sized on the extracted value.
+     - Rows gain_fast_cold, gain_mismatch_fast_trim, gain_mismatch_fast_cold.

@@ -221,6 +221,9 @@ mos P1 pfet_01v8 5 0.25 291 fold ing vdd vdd
 # join along rows on m3 and up the Cpz columns on m4. The ring and the fillers
 # have both plates joined, the ring to vss and the fillers to s.
 set unit {w 4.85 l 4.85}
+# Ctest's units are smaller, so that with the fringe and wiring of the extracted
+# layout Ctest injects 50 fC on a 0.5 V step (xschem/csa.sch gives the reason).
+set ct_unit {w 4.70 l 4.70}
 set pxu 7.91
 set pyu 6.45
 set rows 19
@@ -245,18 +248,21 @@ proc role {r c} {
 }
 
 # A via4 may not sit on the MIM contact, so the top plate reaches it through
-# a stub into the gap above or below the unit.
-proc plate_via {x y r} {
+# a stub into the gap above or below the unit. The unit's top m4 ends 0.195 um
+# inside its MIM of side a.
+proc plate_via {x y r {a 4.85}} {
     set side [expr {$r in $::routing ? -1 : 1}]
     set yv [expr {$y + $side * 2.95}]
-    rect m4 [expr {$x - 0.66}] [expr {$y + $side * 2.23}] [expr {$x + 0.66}] $yv
+    rect m4 [expr {$x - 0.66}] [expr {$y + $side * ($a / 2 - 0.195)}] [expr {$x + 0.66}] $yv
     via 4 $x $yv
 }
 
-# bottom contact of a unit out into a gap, as m4
-proc strip_out {x y g} {
+# bottom contact of a unit of side a out into a gap, as m4; the generator puts
+# the contact's centre a/2 + 0.67 um right of the placed point
+proc strip_out {x y g {a 4.85}} {
     set yg [gap_y $g]
-    rect m4 [expr {$x + 2.855}] [expr {min($y, $yg) - 0.3}] [expr {$x + 3.335}] [expr {max($y, $yg) + 0.3}]
+    set xc [expr {$x + $a / 2 + 0.67}]
+    rect m4 [expr {$xc - 0.24}] [expr {min($y, $yg) - 0.3}] [expr {$xc + 0.24}] [expr {max($y, $yg) + 0.3}]
 }
 
 proc mim_array {} {
@@ -267,8 +273,8 @@ proc mim_array {} {
     for {set r -1} {$r <= $rows} {incr r} {
         for {set c -1} {$c <= $columns} {incr c} {
             set x [unit_x $c]; set y [unit_y $r]
-            place sky130_fd_pr__cap_mim_m3_1 $x $y $::unit
             set kind [role $r $c]
+            place sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$kind eq "ct" ? $::ct_unit : $::unit}]
             if {$kind in {dummy filler}} {
                 rect m4 [expr {$x + 1.5}] [expr {$y - 1.0}] [expr {$x + 2.9}] [expr {$y + 1.0}]
             }
@@ -293,7 +299,8 @@ proc mim_array {} {
             }
 
             if {$kind eq "pz" && $c != $middle} { plate_via [expr {$x - 0.73}] $y $r }
-            if {$kind in {cf ct}} { plate_via [expr {$x - 2.2}] $y $r }
+            if {$kind eq "cf"} { plate_via [expr {$x - 2.2}] $y $r }
+            if {$kind eq "ct"} { plate_via [expr {$x - 2.2}] $y $r [dict get $::ct_unit w] }
         }
     }
 
@@ -358,8 +365,8 @@ proc mim_array {} {
 
     # plate: both Ctest units out to the left
     set xp [expr {[unit_x -1] - 3.355 - 2.0}]
-    strip_out $xm [unit_y 5] 5
-    strip_out $xm [unit_y 13] 12
+    strip_out $xm [unit_y 5] 5 [dict get $::ct_unit w]
+    strip_out $xm [unit_y 13] 12 [dict get $::ct_unit w]
     foreach g {5 12} {
         hwire m4 [expr {$xp - 0.3}] [expr {$xm + 3.335}] [gap_y $g] 0.6
     }

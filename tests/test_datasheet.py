@@ -365,6 +365,18 @@ def test_worst_seed_names_its_conditions_in_either_order(values):
     assert datasheet.corner_cell(row, entries) == f"9.78 (seed 1 of 2, temp 27.0, {worst})"
 
 
+@pytest.mark.parametrize("place, cell", [("ff_hot temp=-40.0 vdd=1.89", "10.01 (temp -40.0, vdd 1.89)"), ("ff_hot", "10.01")])
+def test_single_run_names_its_conditions(place, cell):
+    row = {"name": "gain_fast_cold", "min": 9.7, "max": 10.3}
+    assert datasheet.corner_cell(row, [(10.01, place, "schematic")]) == cell
+
+
+def test_single_run_with_garbled_place_fails():
+    row = {"name": "gain_fast_cold", "min": 9.7, "max": 10.3}
+    with pytest.raises(datasheet.TableError, match="neither a sample nor a parameter"):
+        datasheet.corner_cell(row, [(10.01, "ff_hot temp", "schematic")])
+
+
 def test_bench_figures_leave_out_runs_at_other_conditions(tmp_path):
     folder = copy_figures(tmp_path)
     shutil.copytree(folder / "tester" / "tt_sample_2", folder / "tester" / "tt_temp_27.0_vdd_1.71_sample_2")

@@ -186,18 +186,16 @@ def collect(folders, rows):
 # TABLE
 
 def corner_cell(row, entries):
-    """The worst value at one corner, with the seed or parameter that gave it when there are several."""
+    """The worst value at one corner, with the seed that gave it when there are several, and its parameters."""
     if not entries:
         return "not run"
     value, where, _ = min(entries, key=lambda entry: margin(row, entry[0]))
     text = f"{value:.4g}"
-    if len(entries) == 1:
-        return text
     _, sample, parameters = parse_where(where)
     place = [f"{name} {value}" for name, value in parameters.items()]
-    if sample is not None:
+    if sample is not None and len(entries) > 1:
         place.insert(0, f"seed {sample} of {len(entries)}")
-    return f"{text} ({', '.join(place)})"
+    return f"{text} ({', '.join(place)})" if place else text
 
 
 def netlist_text(words, layouts, schematic):

@@ -90,13 +90,13 @@ These figures come from the benches named, run as `signoff sim signoff/topcsa.to
 
 The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generated devices along channels of m2 tracks. These figures come from the netlist that `signoff extract signoff/csa.toml csa` writes and from `signoff sim signoff/topcsa.toml BENCH --corner tt` with that netlist in the channel.
 
-- With the input's track between the pz and plate tracks over the channel's length, in coupled 46 fF to pz, 21 fF to plate and 11 fF to vgf. The plate coupling added to Ctest, so the test-charge gain at the mid codes read 11.65 mV/fC and the gain search ended at code 0 with 11.0 mV/fC, above the gain row. The input now runs between vss and a wide space, and the couplings are 11, 6.6 and 2.4 fF. The test-charge gain at the mid codes is 10.40 mV/fC, and the search trims it to 10.01 mV/fC at code 1 (tester).
+- With the input's track between the pz and plate tracks over the channel's length, in coupled 46 fF to pz, 21 fF to plate and 11 fF to vgf. The plate coupling added to Ctest, so the test-charge gain at the mid codes read 11.65 mV/fC and the gain search ended at code 0 with 11.0 mV/fC, above the gain row. The input now runs between vss and a wide space, and the couplings are 11, 6.6 and 2.4 fF. The test-charge gain at the mid codes then read 10.40 mV/fC, and the search trimmed it to 10.01 mV/fC at code 1 (tester).
 - 33 fF from vo to the filtered vbp1f line turned the CSA loop's phase round at 300 Hz at ff_hot with 2 to 10 pF at the input, for a gain margin of -52 dB, while the 0 pF figure still passed. It was found by deleting groups of extracted capacitors. Supply tracks now keep vbn1, vbn2 and vbp1f away from vo, fold and s, and csa_loop on the extracted block gives 66.5 to 83.1 degrees and at least 25 dB at ff_hot over 0, 2, 5 and 10 pF.
 - tp_en ran beside vgr (31 fF) and vo (26 fF), and tp_enb beside plate (60 fF). The enables now run beside vss and vtp, with 1.5 fF or less to any signal node (the plate).
 - Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
 - Raising tp_en with vtp at rest moved the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. The tp_enb join strap ran 0.4 um from the vbn1 strap (4.5 fF), so the fall of tp_enb stepped the folding sink's filtered gate by 0.5 mV, and the amplifier's offset with it. The enable straps now sit between those of vss and vtp, and tp_en and tp_enb run as a pair beside them in both channels and cross the same bias straps, so their opposite edges cancel on each line. The kick is 0.03 mV at tt, and the attempts are recorded under tp_en kick of the drawn CSA.
 - The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
-- The input's wiring adds about 4% to Ctest, so the test-charge gain at the mid codes reads 10.17 to 10.40 mV/fC over the corners, and at ff_hot the gain search ends at code 0 with 10.28 mV/fC at 27 C. The gain codes have little room left at that corner.
+- The extracted layout adds 6.6 fF between in and the Ctest plate, mostly the fringe of the two units' plates, so a 0.5 V step injected 6% more than 50 fC at tt (net of the plate's coupling to pz). Every gain search at ff ended at code 0, and held at -40 C and 1.89 V the gain reached 10.43 mV/fC on one seed (tester, rows gain_fast_cold, gain_mismatch_fast_trim and gain_mismatch_fast_cold at d16cd8f). Ctest's units are now 4.70 um, sized on the extracted value, and 50 fC of test and of detector charge give peaks within 0.1% at tt. The searches end at codes 2 to 5 over the corners and seeds (doc/attempts/gain_trim_room.md).
 - Magic writes a MOS's drain and source in either order, so the noise bench counted 20 of the 40 PZ copies. The bench now reads each device with its terminal at in, or at s, as its drain.
 - Trimmed at 1.8 V and held at 1.71 V, the gain left its row on ss transistors under mismatch, down to 9.26 mV/fC at ss_hot (tester bench, rows gain_mismatch_slow and gain_mismatch_supply). vo moves one for one with the supply while fold was set from vss, so the cascode MNC kept about 0.1 V and the CSA's open-loop gain fell below 1000, and the 2 uA sources that set vbn2 and s added 13 to 15 mV rms each (scratch operating point on the schematic). vbn2 now sits one MNB2 Vgs over a res_high_po drop that follows sn, fed by a four-unit 8 uA source, and the PMOS reference runs four units wide. The held gain stays within 1.6% of its trimmed value on those seeds (doc/attempts/held_gain_low_supply.md).
 - A quarter of RG's 243 kohm, with four times the current, halved the spread of s but lowered the peak at 50 fC by 0.7% at tt (pulse bench on schematic copies, scratch; 0.9% on the extracted CSA): the gates of Mf and its 40 copies, tied to vgf, must follow s through their own capacitance during a pulse, and the lower resistance held them. RG keeps its value.
@@ -118,7 +118,7 @@ model/topcsa.va is the channel as equations: an amplifier of DC gain a0 and unit
 ## Datasheet runs
 
 - The pad diode in the benches was given area=25e-12 and perim=20e-6, but the kit's diode model takes um2 and um, so the simulated pad had 7e-22 F in place of 23 fF, and every figure up to the second cut left it out. The fixture and the CSA loop bench now give area=25 and perim=20 (a one-diode AC run at tt gives 23.2 fF at 1.1 V), and the figures of the datasheet and the README come from runs with it.
-- The trimmed gain of detector charge is about 6% under that of test charge at tt (9.4 against 10.0 mV/fC at codes 3 and 1), because the extracted Ctest gains its units' plate fringe and some wiring to the input while the schematic C1 gains nothing. The tester trims on test charge, so the detector gain is trimmed low by that ratio. C1 will gain a like fringe once the PZ stage is drawn.
+- The trimmed gain of detector charge was about 6% under that of test charge at tt (9.4 against 10.0 mV/fC at codes 3 and 1), because the extracted Ctest gained its units' plate fringe and some wiring to the input while the schematic C1 gains nothing. The tester trims on test charge, so the detector gain was trimmed low by that ratio. Ctest is now sized on its extracted value (Drawn CSA). C1 will gain a like fringe once the PZ stage is drawn, about 3.4 fF a unit as Cf and Cpz do, which will lower the gain by about 7% unless C1 is sized on its extracted value too.
 - The peaking code moves the gain by up to 13% from code 0 to 7 at gain code 0 (trim sweep at tt), because Ra scales with the peaking code and the gain segments do not. The tester trims the peaking time first, so the gain search sees the final Ra.
 - The start-up bench settles at every leakage from 1 nA down to none (62 to 70 us at tt, 188 to 189 us at ss_cold), so start-up sets no least leakage, against the plan's expectation that the input has no DC point without leakage. Mf then carries only the input's junction currents at almost no drain-source voltage, and its copies are no longer matched to it, so every other row is held at 1 nA.
 
