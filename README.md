@@ -48,30 +48,33 @@ The table gives each row's worst value at each of the four corners of the specif
 <!-- BEGIN RESULTS TABLE: make datasheet-table -->
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184.7 | 168.5 | 208.4 | 197.1 | extracted CSA | met |
-| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 9.998 | 9.865 | 9.85 | 10.2 | extracted CSA | met |
-| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 10.08 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| peaking | Peaking time after trim | 0.9 to 1.1 us | 0.9997 | 0.9594 | 1.064 | 1.033 | extracted CSA | met |
-| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9954 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1935 | 0.2088 | 0.1471 | 0.339 | extracted CSA | met |
-| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.00457 | 0 | 5.657e-05 | extracted CSA | met |
-| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.003927 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 63.16 (cdet 0.0) | 61.42 (cdet 0.0) | 63.46 (cdet 0.0) | 65.62 (cdet 0.0) | extracted CSA | met |
+| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184.7 | 168.4 | 208.3 | 197 | extracted CSA | met |
+| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 9.963 | 9.981 | 9.98 | 9.881 | extracted CSA | met |
+| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 9.911 (seed 8 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| peaking | Peaking time after trim | 0.9 to 1.1 us | 1.002 | 0.9637 | 1.07 | 1.037 | extracted CSA | met |
+| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 1.006 (seed 2 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.2089 | 0.2309 | 0.1583 | 0.3327 | extracted CSA | met |
+| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.004951 | 0 | 6.094e-05 | extracted CSA | met |
+| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.004548 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 63.12 (cdet 0.0) | 61.38 (cdet 0.0) | 63.42 (cdet 0.0) | 65.59 (cdet 0.0) | extracted CSA | met |
 | power | Power at typical | at most 2 mW | 1.651 | n/a | n/a | n/a | extracted CSA | met |
-| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.3 | n/a | n/a | n/a | extracted CSA | met |
-| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.3 | 521.1 | 520.4 | 507.7 | extracted CSA | met |
+| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 489 | n/a | n/a | n/a | extracted CSA | met |
+| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 489 | 491 | 490.5 | 477.5 | extracted CSA | met |
 | function_baseline | Output baseline, mid codes | 240 to 360 mV | 304.8 | 288.5 | 292.7 | 327.3 | extracted CSA | met |
 | shaper_pm | Least phase margin of the shaper and buffer loops | at least 45 deg | 54.44 | 57.46 | 55.88 | 56.42 | extracted CSA | met |
-| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 64.01 (cdet 1e-11) | 217.6 (cdet 1e-11) | 113.9 (cdet 1e-11) | 148.8 (cdet 1e-11) | extracted CSA | met |
-| model | Model against transistors, peak at 50 fC | at most 2% | 0.8919 | 0.1537 | 0.8309 | 1.559 | model against extracted CSA | met |
+| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 64.01 (cdet 1e-11) | 217.7 (cdet 1e-11) | 113.8 (cdet 1e-11) | 148.8 (cdet 1e-11) | extracted CSA | met |
+| model | Model against transistors, peak at 50 fC | at most 2% | 0.8433 | 0.1001 | 0.7225 | 1.495 | model against extracted CSA | met |
 | enc_stretch (stretch) | ENC at typical, stretch | at most 180 e- | 184.7 | n/a | n/a | n/a | extracted CSA | missed (stretch) |
 | baseline_mismatch (stretch) | Untrimmed baseline offset from 300 mV, ten mismatch seeds | at most 20 mV | 11.25 (seed 2 of 10) | n/a | n/a | n/a | extracted CSA | met (stretch) |
-| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 26.1 (cdet 0.0) | 26.79 (cdet 0.0) | 26.78 (cdet 0.0) | 26.51 (cdet 0.0) | extracted CSA | met |
+| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 26.07 (cdet 0.0) | 26.75 (cdet 0.0) | 26.74 (cdet 0.0) | 26.48 (cdet 0.0) | extracted CSA | met |
 | shaper_gm | Least gain margin of the shaper and buffer loops | at least 10 dB | 12.04 | 10.87 | 12.17 | 11.3 | extracted CSA | met |
-| gain_mismatch_slow | Gain after trim held at 1.71 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | 9.777 (seed 6 of 10) | 9.803 (seed 6 of 10) | n/a | extracted CSA | met |
-| gain_mismatch_supply | Gain after trim held at 27 C and 1.71 or 1.8 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | 9.792 (seed 6 of 20, temp 27.0, vdd 1.71) | n/a | extracted CSA | met |
+| gain_mismatch_slow | Gain after trim held at 1.71 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | 9.769 (seed 9 of 10) | 9.771 (seed 9 of 10) | n/a | extracted CSA | met |
+| gain_mismatch_supply | Gain after trim held at 27 C and 1.71 or 1.8 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | 9.775 (seed 9 of 20, temp 27.0, vdd 1.71) | n/a | extracted CSA | met |
+| gain_fast_cold | Gain after trim held at -40 C and 1.89 V on fast transistors | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 10.01 (temp -40.0, vdd 1.89) | extracted CSA | met |
+| gain_mismatch_fast_trim | Gain after trim at 27 C and 1.8 V on fast transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 9.929 (seed 10 of 10, temp 27.0, vdd 1.8) | extracted CSA | met |
+| gain_mismatch_fast_cold | Gain after trim held at -40 C and 1.89 V on fast transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 10.13 (seed 5 of 10, temp -40.0, vdd 1.89) | extracted CSA | met |
 
-Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 01d19b1. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
+Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit b1e8a5b. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
 <!-- END RESULTS TABLE -->
 
 The same run plants two circuit faults in copies of the project and sees each caught: the OTA's Miller capacitor on the wrong node (tests/faults/ota_miller_on_first.patch) fails shaper_pm, and the output pole's trim bus wired in reverse bit order in the channel (tests/faults/outpole_ptrim_reversed.patch) fails the model row, because the model's block runs drive the output pole's own pins.

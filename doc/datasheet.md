@@ -41,30 +41,33 @@ The corners of the sign-off are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_ho
 <!-- BEGIN RESULTS TABLE: make datasheet-table -->
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184.7 | 168.5 | 208.4 | 197.1 | extracted CSA | met |
-| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 9.998 | 9.865 | 9.85 | 10.2 | extracted CSA | met |
-| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 10.08 (seed 5 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| peaking | Peaking time after trim | 0.9 to 1.1 us | 0.9997 | 0.9594 | 1.064 | 1.033 | extracted CSA | met |
-| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 0.9954 (seed 3 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.1935 | 0.2088 | 0.1471 | 0.339 | extracted CSA | met |
-| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.00457 | 0 | 5.657e-05 | extracted CSA | met |
-| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.003927 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
-| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 63.16 (cdet 0.0) | 61.42 (cdet 0.0) | 63.46 (cdet 0.0) | 65.62 (cdet 0.0) | extracted CSA | met |
+| enc | ENC at 5 pF, 1 nA, peaking code trimmed | at most 250 e- | 184.7 | 168.4 | 208.3 | 197 | extracted CSA | met |
+| gain | Gain of test charge after trim | 9.7 to 10.3 mV/fC | 9.963 | 9.981 | 9.98 | 9.881 | extracted CSA | met |
+| gain_mismatch | Gain after trim, ten mismatch seeds | 9.7 to 10.3 mV/fC | 9.911 (seed 8 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| peaking | Peaking time after trim | 0.9 to 1.1 us | 1.002 | 0.9637 | 1.07 | 1.037 | extracted CSA | met |
+| peaking_mismatch | Peaking time after trim, ten mismatch seeds | 0.9 to 1.1 us | 1.006 (seed 2 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| inl | INL of full scale, six points 0 to 100 fC | at most 1% | 0.2089 | 0.2309 | 0.1583 | 0.3327 | extracted CSA | met |
+| undershoot | Undershoot after 100 fC with 1 nA leakage | at most 1% | 0 | 0.004951 | 0 | 6.094e-05 | extracted CSA | met |
+| undershoot_mismatch | Undershoot after 100 fC, ten mismatch seeds | at most 1% | 0.004548 (seed 1 of 10) | n/a | n/a | n/a | extracted CSA | met |
+| csa_pm | CSA loop phase margin, 0 and 10 pF at the input | at least 55 deg | 63.12 (cdet 0.0) | 61.38 (cdet 0.0) | 63.42 (cdet 0.0) | 65.59 (cdet 0.0) | extracted CSA | met |
 | power | Power at typical | at most 2 mW | 1.651 | n/a | n/a | n/a | extracted CSA | met |
-| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 519.3 | n/a | n/a | n/a | extracted CSA | met |
-| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 519.3 | 521.1 | 520.4 | 507.7 | extracted CSA | met |
+| function_tt | Pulse amplitude at 50 fC, mid codes, typical | 450 to 550 mV | 489 | n/a | n/a | n/a | extracted CSA | met |
+| function | Pulse amplitude at 50 fC, mid codes | 350 to 650 mV | 489 | 491 | 490.5 | 477.5 | extracted CSA | met |
 | function_baseline | Output baseline, mid codes | 240 to 360 mV | 304.8 | 288.5 | 292.7 | 327.3 | extracted CSA | met |
 | shaper_pm | Least phase margin of the shaper and buffer loops | at least 45 deg | 54.44 | 57.46 | 55.88 | 56.42 | extracted CSA | met |
-| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 64.01 (cdet 1e-11) | 217.6 (cdet 1e-11) | 113.9 (cdet 1e-11) | 148.8 (cdet 1e-11) | extracted CSA | met |
-| model | Model against transistors, peak at 50 fC | at most 2% | 0.8919 | 0.1537 | 0.8309 | 1.559 | model against extracted CSA | met |
+| startup | Baseline settled within 5 mV after a supply ramp, 5 and 10 pF | at most 1000 us | 64.01 (cdet 1e-11) | 217.7 (cdet 1e-11) | 113.8 (cdet 1e-11) | 148.8 (cdet 1e-11) | extracted CSA | met |
+| model | Model against transistors, peak at 50 fC | at most 2% | 0.8433 | 0.1001 | 0.7225 | 1.495 | model against extracted CSA | met |
 | enc_stretch (stretch) | ENC at typical, stretch | at most 180 e- | 184.7 | n/a | n/a | n/a | extracted CSA | missed (stretch) |
 | baseline_mismatch (stretch) | Untrimmed baseline offset from 300 mV, ten mismatch seeds | at most 20 mV | 11.25 (seed 2 of 10) | n/a | n/a | n/a | extracted CSA | met (stretch) |
-| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 26.1 (cdet 0.0) | 26.79 (cdet 0.0) | 26.78 (cdet 0.0) | 26.51 (cdet 0.0) | extracted CSA | met |
+| csa_gm | CSA loop gain margin, 0 and 10 pF at the input | at least 10 dB | 26.07 (cdet 0.0) | 26.75 (cdet 0.0) | 26.74 (cdet 0.0) | 26.48 (cdet 0.0) | extracted CSA | met |
 | shaper_gm | Least gain margin of the shaper and buffer loops | at least 10 dB | 12.04 | 10.87 | 12.17 | 11.3 | extracted CSA | met |
-| gain_mismatch_slow | Gain after trim held at 1.71 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | 9.777 (seed 6 of 10) | 9.803 (seed 6 of 10) | n/a | extracted CSA | met |
-| gain_mismatch_supply | Gain after trim held at 27 C and 1.71 or 1.8 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | 9.792 (seed 6 of 20, temp 27.0, vdd 1.71) | n/a | extracted CSA | met |
+| gain_mismatch_slow | Gain after trim held at 1.71 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | 9.769 (seed 9 of 10) | 9.771 (seed 9 of 10) | n/a | extracted CSA | met |
+| gain_mismatch_supply | Gain after trim held at 27 C and 1.71 or 1.8 V on slow transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | 9.775 (seed 9 of 20, temp 27.0, vdd 1.71) | n/a | extracted CSA | met |
+| gain_fast_cold | Gain after trim held at -40 C and 1.89 V on fast transistors | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 10.01 (temp -40.0, vdd 1.89) | extracted CSA | met |
+| gain_mismatch_fast_trim | Gain after trim at 27 C and 1.8 V on fast transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 9.929 (seed 10 of 10, temp 27.0, vdd 1.8) | extracted CSA | met |
+| gain_mismatch_fast_cold | Gain after trim held at -40 C and 1.89 V on fast transistors, ten mismatch seeds | 9.7 to 10.3 mV/fC | n/a | n/a | n/a | 10.13 (seed 5 of 10, temp -40.0, vdd 1.89) | extracted CSA | met |
 
-Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 01d19b1. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
+Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit b1e8a5b. Each corner gives the worst value there, over the seeds or parameters where a row has several. n/a marks a corner at which the row is not held. Extracted CSA means that CSA was simulated as extracted from its layout, with wiring capacitance, and every other block from its schematic netlist.
 <!-- END RESULTS TABLE -->
 
 The table is generated by topcsa/datasheet.py. `make datasheet-table` regenerates it from the values.csv and table.md that `signoff run signoff/topcsa.toml` leaves in build/signoff/topcsa/spec. Its status is signoff's own verdict, and a row with no figure at a corner is printed as not run there.
@@ -77,18 +80,18 @@ The benches print more figures than their rows judge. The table below gives thos
 | Figure | Unit | tt | ss_cold | ss_hot | ff_hot | tt, 10 seeds | ss_cold, 10 seeds | ss_hot, 10 seeds | Bench |
 |---|---|---|---|---|---|---|---|---|---|
 | Peaking code found by the tester |  | 3 | 1 | 1 | 6 | 3 | 1 | 1 | tester |
-| Gain code found by the tester |  | 1 | 2 | 2 | 0 | 1 | 2 to 3 | 2 to 3 | tester |
-| Gain of test charge at the mid codes, before trim | mV/fC | 10.39 | 10.42 | 10.41 | 10.16 | 10.32 to 10.47 | 10.32 to 10.51 | 10.35 to 10.49 | tester |
-| Peaking time at the mid codes, before trim | us | 1.004 | 1.193 | 1.309 | 0.828 | 1.000 to 1.008 | 1.187 to 1.197 | 1.304 to 1.313 | tester |
-| Gain of test charge after trim, at 27 C and 1.8 V | mV/fC | 10.00 | 9.94 | 9.94 | 10.26 | 9.94 to 10.08 | 9.88 to 10.11 | 9.88 to 10.11 | tester |
-| Peaking time after trim, at 27 C and 1.8 V | us | 1.000 | 1.008 | 1.008 | 0.987 | 0.995 to 1.003 | 1.002 to 1.014 | 1.002 to 1.014 | tester |
-| Baseline shift while vtp returns to vdd and for 50 us after | mV | 1.43 | 1.31 | 1.42 | 1.55 | 1.40 to 1.45 | 1.29 to 1.34 | 1.40 to 1.45 | tester |
-| Cascode MNC's vo - fold at rest, codes held at the corner | mV | 389.6 | 113.3 | 167.6 | 698.2 | 362.9 to 414.9 | 85.6 to 140.9 | 140.9 to 193.3 | tester |
-| Output step when tp_en rises with vtp at rest | mV | 0.032 | 0.063 | 0.031 | 0.020 | 0.025 to 0.037 | not run | not run | pulse |
-| ENC at 5 pF integrated from 0.1 Hz | e- | 185.6 | 169.5 | 209.5 | 197.9 | not run | not run | not run | noise |
-| Peak at 100 fC of detector charge, trimmed codes | mV | 936.1 | 805.0 | 804.8 | 1098.8 | not run | not run | not run | linearity |
+| Gain code found by the tester |  | 4 | 5 | 5 | 2 | 4 | 4 to 5 | 4 to 5 | tester |
+| Gain of test charge at the mid codes, before trim | mV/fC | 9.78 | 9.82 | 9.81 | 9.55 | 9.72 to 9.88 | 9.72 to 9.90 | 9.76 to 9.89 | tester |
+| Peaking time at the mid codes, before trim | us | 1.003 | 1.191 | 1.308 | 0.827 | 0.999 to 1.007 | 1.186 to 1.196 | 1.302 to 1.312 | tester |
+| Gain of test charge after trim, at 27 C and 1.8 V | mV/fC | 9.96 | 10.09 | 10.09 | 9.94 | 9.91 to 10.06 | 9.88 to 10.12 | 9.88 to 10.12 | tester |
+| Peaking time after trim, at 27 C and 1.8 V | us | 1.002 | 1.013 | 1.013 | 0.991 | 0.998 to 1.006 | 1.004 to 1.016 | 1.004 to 1.016 | tester |
+| Baseline shift while vtp returns to vdd and for 50 us after | mV | 1.43 | 1.34 | 1.46 | 1.50 | 1.41 to 1.46 | 1.29 to 1.37 | 1.40 to 1.48 | tester |
+| Cascode MNC's vo - fold at rest, codes held at the corner | mV | 389.6 | 113.3 | 167.6 | 698.2 | 362.1 to 415.6 | 85.0 to 141.6 | 140.2 to 194.0 | tester |
+| Output step when tp_en rises with vtp at rest | mV | 0.031 | 0.061 | 0.029 | 0.020 | 0.024 to 0.036 | not run | not run | pulse |
+| ENC at 5 pF integrated from 0.1 Hz | e- | 185.5 | 169.5 | 209.4 | 197.8 | not run | not run | not run | noise |
+| Peak at 100 fC of detector charge, trimmed codes | mV | 990.0 | 863.6 | 864.7 | 1131.3 | not run | not run | not run | linearity |
 
-Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit 01d19b1. Each corner gives the figure that its nominal run printed, and a seeds column the least and greatest over that corner's mismatch seeds, all at the corner's own supply and temperature; the results table gives the runs that rows make at others. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).
+Generated by `python3 -m topcsa.datasheet build/signoff/topcsa/spec` from `signoff run signoff/topcsa.toml`, at commit b1e8a5b. Each corner gives the figure that its nominal run printed, and a seeds column the least and greatest over that corner's mismatch seeds, all at the corner's own supply and temperature; the results table gives the runs that rows make at others. Bench names the bench whose log holds the figure (command.log, or post.log of a deck).
 <!-- END BENCH FIGURES -->
 
 ## Output pulse
@@ -112,7 +115,7 @@ The production tester trims with the test pulse alone, at 27 C and 1.8 V, peakin
 
 Generated by `make plots` (topcsa/plots.py) from `signoff sim signoff/topcsa.toml trim_sweep --corner tt --samples 0`, extracted CSA, 50 fC of test charge at all 64 codes.
 
-The figures of this paragraph are from `signoff sim signoff/topcsa.toml trim_sweep --corner tt --samples 0` at commit DESIGNCOMMIT (trim_sweep.txt in its run folder). At tt the peaking time rises by about 0.09 us a code, from 0.73 us at ptrim 0 to 1.38 us at ptrim 7 (gtrim 3), and the gain code moves it by under 0.01 us. At ptrim 3 the gain code steps the gain by 0.17 to 0.22 mV/fC (1.86 to 2.16%) a code, from 9.24 mV/fC at gtrim 0 to 10.60 mV/fC at gtrim 7. The peaking code moves the gain too, by 12.4% from ptrim 0 to 7 at gtrim 0 and by 2.0% at gtrim 7, because Ra scales with the peaking code while the gain segments keep their value. The tester therefore trims the peaking time first. At ptrim 3 the 10.0 mV/fC target lies between gtrim 4 and 5, and the gain code reaches 7.6% below it and 6.0% above.
+The figures of this paragraph are from `signoff sim signoff/topcsa.toml trim_sweep --corner tt --samples 0` at commit b1e8a5b (trim_sweep.txt in its run folder). At tt the peaking time rises by about 0.09 us a code, from 0.73 us at ptrim 0 to 1.38 us at ptrim 7 (gtrim 3), and the gain code moves it by under 0.01 us. At ptrim 3 the gain code steps the gain by 0.17 to 0.22 mV/fC (1.86 to 2.16%) a code, from 9.24 mV/fC at gtrim 0 to 10.60 mV/fC at gtrim 7. The peaking code moves the gain too, by 12.4% from ptrim 0 to 7 at gtrim 0 and by 2.0% at gtrim 7, because Ra scales with the peaking code while the gain segments keep their value. The tester therefore trims the peaking time first. At ptrim 3 the 10.0 mV/fC target lies between gtrim 4 and 5, and the gain code reaches 7.6% below it and 6.0% above.
 
 The codes that the tester finds, and the gain and peaking time before and after trim, are in the table of bench figures for each corner and over the ten mismatch seeds at tt, ss_cold and ss_hot. The seeds on ff transistors run only at 27 C and 1.8 V and at -40 C and 1.89 V, so that table leaves them out, and their codes are in doc/attempts/gain_trim_room.md. Untrimmed means the mid codes (3, 3) at the corner's own supply and temperature, and the trimmed figures there are those at 27 C and 1.8 V. The gain and peaking rows of the results table give the figures with the codes held at the corner. `signoff sim signoff/topcsa.toml tester --corner tt` repeats the nominal and the ten mismatch seeds, and `--corner CORNER --samples 0` another corner.
 

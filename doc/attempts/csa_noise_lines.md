@@ -26,4 +26,4 @@ Attempt 4 is the design. `signoff sim signoff/topcsa.toml noise_breakdown --corn
 | sink, cascode and load | 63.1 | 45 |
 | bias lines | 32.8 | 20 |
 
-With the cascode bias of the record of the held gain at the low supply (doc/attempts/held_gain_low_supply.md), the same command at commit 01d19b1 gives 65.2 e- for the sink, cascode and load and 33.4 e- for the bias lines, with the new RB2 among them. Both lines are still missed. The sink's share is set by its degeneration, which the folding node's headroom limits to about 430 ohm, and the bias lines' by the filter resistance that start-up under 1 ms allows. The channel's ENC meets the 250 e- enc row at every corner but misses the 180 e- stretch at tt, with 184.0 e- there in the `signoff run signoff/topcsa.toml` of the clean-clone `.ci/run` that doc/ci_time.md records under After (committed with that record in 172bde2). The lines are left open rather than traded against headroom.
+With the cascode bias of the record of the held gain at the low supply (doc/attempts/held_gain_low_supply.md), the same command at commit 01d19b1 gives 65.2 e- for the sink, cascode and load and 33.4 e- for the bias lines, with the new RB2 among them. With Ctest's smaller units (doc/attempts/gain_trim_room.md) the same command at commit b1e8a5b gives the same 65.2 and 33.4 e-. Both lines are still missed. The sink's share is set by its degeneration, which the folding node's headroom limits to about 430 ohm, and the bias lines' by the filter resistance that start-up under 1 ms allows. The channel's ENC meets the 250 e- enc row at every corner but misses the 180 e- stretch at tt, with 184.0 e- there in the `signoff run signoff/topcsa.toml` of the clean-clone `.ci/run` that doc/ci_time.md records under After (committed with that record in 172bde2). The lines are left open rather than traded against headroom.
