@@ -90,7 +90,7 @@ These figures come from the benches named, run as `signoff sim signoff/topcsa.to
 
 The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generated devices along channels of m2 tracks. These figures come from the netlist that `signoff extract signoff/csa.toml csa` writes and from `signoff sim signoff/topcsa.toml BENCH --corner tt` with that netlist in the channel.
 
-- With the input's track between the pz and plate tracks over the channel's length, in coupled 46 fF to pz, 21 fF to plate and 11 fF to vgf. The plate coupling added to Ctest, so the test-charge gain at the mid codes read 11.65 mV/fC and the gain search ended at code 0 with 11.0 mV/fC, above the gain row. The input now runs between vss and a wide space, and the couplings are 11, 6.6 and 2.4 fF. The test-charge gain at the mid codes then read 10.40 mV/fC, and the search trimmed it to 10.01 mV/fC at code 1 (tester).
+- With the input's track between the pz and plate tracks over the channel's length, in coupled 46 fF to pz, 21 fF to plate and 11 fF to vgf. The plate coupling added to Ctest, so the test-charge gain at the mid codes read 11.65 mV/fC and the gain search ended at code 0 with 11.0 mV/fC, above the gain row. The input now runs between vss and a wide space, and the couplings fell to 11, 6.6 and 2.4 fF. The test-charge gain at the mid codes then read 10.40 mV/fC, and the search trimmed it to 10.01 mV/fC at code 1 (tester).
 - 33 fF from vo to the filtered vbp1f line turned the CSA loop's phase round at 300 Hz at ff_hot with 2 to 10 pF at the input, for a gain margin of -52 dB, while the 0 pF figure still passed. It was found by deleting groups of extracted capacitors. Supply tracks now keep vbn1, vbn2 and vbp1f away from vo, fold and s, and csa_loop on the extracted block gives 66.5 to 83.1 degrees and at least 25 dB at ff_hot over 0, 2, 5 and 10 pF.
 - tp_en ran beside vgr (31 fF) and vo (26 fF), and tp_enb beside plate (60 fF). The enables now run beside vss and vtp, with 1.5 fF or less to any signal node (the plate).
 - Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
