@@ -87,7 +87,7 @@ The tester trims at 27 C and 1.8 V and holds its codes at the corner's own suppl
 
 The held gain is also judged on ten seeds on slow transistors (rows gain_mismatch_slow and gain_mismatch_supply), where the CSA's cascode MNC has the least room, and the tester prints MNC's vo - fold at rest beside the gain (mnc_vds_rest_mv). The datasheet's Trim section says why, and doc/attempts/held_gain_low_supply.md gives the runs behind the cascode's bias. On fast transistors, where the gain code is lowest and the held gain highest, the rows gain_fast_cold, gain_mismatch_fast_trim and gain_mismatch_fast_cold judge it at the trim condition and held at -40 C and 1.89 V (doc/attempts/gain_trim_room.md).
 
-At the 100 fC full scale the detector gain follows C1's absolute value, so the peak of detector charge moves with the cap corner (the linearity bench's peak at 100 fC among the bench figures). Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, whose units the kit's edge term moves alike within 0.3%. The tester returns vtp at 1 mV/us. The baseline's movement during that return, and the output's step when tp_en rises with vtp at rest, are among the bench figures too.
+At the 100 fC full scale the detector gain follows C1's absolute value, so the peak of detector charge moves with the cap corner (the linearity bench's peak at 100 fC among the bench figures). Absolute gain for detector charge rests on the cap_mim_m3_1 tolerance of C1, while the trimmed gain of test charge rests on the ratio of Ctest to C1, whose units the kit's edge term moves alike within 0.3% (computed from the kit's model). The tester returns vtp at 1 mV/us. The baseline's movement during that return, and the output's step when tp_en rises with vtp at rest, are among the bench figures too.
 
 The crossings that the ranges allow (sf and fs at 27 C, ff at 1.71 V and 85 C, ss at 1.89 V and -40 C, and the passives against the transistors) are run outside CI by `make crossings`, with a run that moves vg1 by +/-50 mV, and recorded in doc/crossings.md. The PZ copy ratio over 100 seeds is recorded in doc/copy_ratio.md (`make copy-ratio`, on the CSA's schematic). The open items, with their figures and reasons, are in signoff/pending, which CI prints.
 

@@ -96,7 +96,7 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 - Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
 - Raising tp_en with vtp at rest moved the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. The tp_enb join strap ran 0.4 um from the vbn1 strap (4.5 fF), so the fall of tp_enb stepped the folding sink's filtered gate by 0.5 mV, and the amplifier's offset with it. The enable straps now sit between those of vss and vtp, and tp_en and tp_enb run as a pair beside them in both channels and cross the same bias straps, so their opposite edges cancel on each line. The kick is 0.03 mV at tt, and the attempts are recorded under tp_en kick of the drawn CSA.
 - The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
-- The extracted layout adds 6.6 fF between in and the Ctest plate, mostly the fringe of the two units' plates, so a 0.5 V step injected 6% more than 50 fC at tt (net of the plate's coupling to pz). Every gain search at ff ended at code 0, and held at -40 C and 1.89 V the gain reached 10.43 mV/fC on one seed (tester, rows gain_fast_cold, gain_mismatch_fast_trim and gain_mismatch_fast_cold at d16cd8f). Ctest's units are now 4.70 um, sized on the extracted value, and 50 fC of test and of detector charge give peaks within 0.1% at tt. The searches end at codes 2 to 5 over the corners and seeds (doc/attempts/gain_trim_room.md).
+- The extracted layout adds 6.6 fF between in and the Ctest plate, mostly the fringe of the two units' plates, so a 0.5 V step injected 6% more than 50 fC at tt (net of the plate's coupling to pz, scratch deck on the extracted CSA). Every gain search at ff ended at code 0, and held at -40 C and 1.89 V the gain reached 10.43 mV/fC on one seed (tester, rows gain_fast_cold, gain_mismatch_fast_trim and gain_mismatch_fast_cold at d16cd8f). Ctest's units are now 4.70 um, sized on the extracted value, and 50 fC of test and of detector charge give peaks within 0.1% at tt (a scratch deck on the extracted CSA, in that record). The searches end at codes 2 to 5 over the corners and seeds (doc/attempts/gain_trim_room.md).
 - Magic writes a MOS's drain and source in either order, so the noise bench counted 20 of the 40 PZ copies. The bench now reads each device with its terminal at in, or at s, as its drain.
 - Trimmed at 1.8 V and held at 1.71 V, the gain left its row on ss transistors under mismatch, down to 9.26 mV/fC at ss_hot (tester bench, rows gain_mismatch_slow and gain_mismatch_supply). vo moves one for one with the supply while fold was set from vss, so the cascode MNC kept about 0.1 V and the CSA's open-loop gain fell below 1000, and the 2 uA sources that set vbn2 and s added 13 to 15 mV rms each (scratch operating point on the schematic). vbn2 now sits one MNB2 Vgs over a res_high_po drop that follows sn, fed by a four-unit 8 uA source, and the PMOS reference runs four units wide. The held gain stays within 1.6% of its trimmed value on those seeds (doc/attempts/held_gain_low_supply.md).
 - A quarter of RG's 243 kohm, with four times the current, halved the spread of s but lowered the peak at 50 fC by 0.7% at tt (pulse bench on schematic copies, scratch; 0.9% on the extracted CSA): the gates of Mf and its 40 copies, tied to vgf, must follow s through their own capacitance during a pulse, and the lower resistance held them. RG keeps its value.

@@ -26,7 +26,7 @@ The extracted CSA adds 6.59 fF between in and the Ctest plate, mostly the fringe
 
 Ctest's two units were cut to 4.70 um (47.26 fF each at tt) in the schematic and the layout. The layout keeps the MIM array's pitch, and the units' top-plate stubs and bottom-contact straps follow the smaller unit. The extraction now gives 6.27 fF between in and plate, so Ctest is 100.80 fF, and 100.0 fF net of the coupling to pz. The same scratch deck gives 489.0 mV of test charge against 489.2 mV of detector charge (ratio 1.0004).
 
-`signoff sim signoff/topcsa.toml tester` on this CSA, and the `signoff run signoff/topcsa.toml` that the results table is generated from, give these codes and figures.
+`signoff sim signoff/topcsa.toml tester` on this CSA (extracted, merged), and the `signoff run signoff/topcsa.toml` at commit b1e8a5b that the results table is generated from, give these codes and figures.
 
 | Where | Gain code | Gain (mV/fC) |
 |---|---|---|
