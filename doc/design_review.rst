@@ -7,7 +7,7 @@ and the test or run that covers it. A second reading added S1 and S2. A review o
 its own on the landed netlists, added R10 to R22. A review of the second cut, with the CSA drawn, found R23 to R34.
 The table carries R32 and R33, which are mended. The others are open and stand in signoff/pending. A review of the
 operating points, the buffer and the project as a new user sees it found R35 to R42, and one of the channel under
-a detector's load found R43 to R48. The table carries R38 to R42 and R48 to R50, which are mended; R35 to R37 and
+a detector's load found R43 to R48. The table carries R38 to R42 and R48 to R51, which are mended; R35 to R37 and
 R43 to R47 are open and stand in signoff/pending. Where a run is still to come, the table says so.
 
 .. list-table::
@@ -172,7 +172,7 @@ R43 to R47 are open and stand in signoff/pending. Where a run is still to come, 
    * - R21
      - Ctest and C1 were units of 4.85 um and 20.26 um, so Ctest/C1 moved 2.9% across the cap corners.
      - low
-     - C1 is 133 units of the CSA's 4.85 um unit, and Ctest's 4.70 um units follow its edge term within 0.3%.
+     - C1 is 133 units of the CSA's 4.85 um unit, and Ctest's 4.70 um units follow its edge term within 0.15%.
      - The untrimmed gain spread that the tester prints.
    * - R22
      - The ENC integral's lower limit was not stated.
@@ -267,3 +267,9 @@ R43 to R47 are open and stand in signoff/pending. Where a run is still to come, 
      - low
      - Ctest's units sized on the extracted value.
      - Rows gain_fast_cold, gain_mismatch_fast_trim, gain_mismatch_fast_cold.
+   * - R51
+     - The datasheet gave the kit's area tolerance for detector gain; shaper_pm and shaper_gm read as margins over
+       all codes.
+     - low
+     - Edge-term tolerance, span 8.64 to 11.31 mV/fC, and the rows' mid codes stated.
+     - Linearity bench; shaper_loops at ptrim 7.

@@ -10,7 +10,7 @@ XOTA vg1 sense v1 ib vdd vss ota
 
 * C1, 133 units of 50 fF
 * 6.65 pF puts 40 x 100 fC at 0.6 V on v1. The unit is the CSA's Cf and Cpz unit, and the kit's edge term moves
-* Ctest's smaller units with it within 0.3% across the cap corners. One line per unit, XC1_0 to XC1_132 in order.
+* Ctest's smaller units with it within 0.15% across the cap corners. One line per unit, XC1_0 to XC1_132 in order.
 * Bottom plates face v1.
 XC1_0 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1
 XC1_1 pz v1 sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1

@@ -93,7 +93,7 @@ The CSA is drawn by layout/csa.tcl (`make layout`) as rows of the kit's generate
 - With the input's track between the pz and plate tracks over the channel's length, in coupled 46 fF to pz, 21 fF to plate and 11 fF to vgf. The plate coupling added to Ctest, so the test-charge gain at the mid codes read 11.65 mV/fC and the gain search ended at code 0 with 11.0 mV/fC, above the gain row. The input now runs between vss and a wide space, and the couplings fell to 11, 6.6 and 2.4 fF. The test-charge gain at the mid codes then read 10.40 mV/fC, and the search trimmed it to 10.01 mV/fC at code 1 (tester).
 - 33 fF from vo to the filtered vbp1f line turned the CSA loop's phase round at 300 Hz at ff_hot with 2 to 10 pF at the input, for a gain margin of -52 dB, while the 0 pF figure still passed. It was found by deleting groups of extracted capacitors. Supply tracks now keep vbn1, vbn2 and vbp1f away from vo, fold and s, and csa_loop on the extracted block gives 66.5 to 83.1 degrees and at least 25 dB at ff_hot over 0, 2, 5 and 10 pF.
 - tp_en ran beside vgr (31 fF) and vo (26 fF), and tp_enb beside plate (60 fF). The enables now run beside vss and vtp, with 1.5 fF or less to any signal node (the plate).
-- Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own perimeter term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
+- Magic extracts the fringe between each MIM unit's plates as wiring capacitance, about 2.8 fF a unit, beside the device's own edge term. Cf gains 28 fF to vo and 13 fF to s, and Cpz 1.47 pF between pz and s, so the ratio of Cpz to Cf moves by under 1% and the undershoot stays at 0.001% at tt.
 - Raising tp_en with vtp at rest moved the output by 7.3 mV at tt (pulse bench, tp_en_kick_mv), about 0.7 fC at the input, against 3 uV on the schematic. The tp_enb join strap ran 0.4 um from the vbn1 strap (4.5 fF), so the fall of tp_enb stepped the folding sink's filtered gate by 0.5 mV, and the amplifier's offset with it. The enable straps now sit between those of vss and vtp, and tp_en and tp_enb run as a pair beside them in both channels and cross the same bias straps, so their opposite edges cancel on each line. The kick is 0.03 mV at tt, and the attempts are recorded under tp_en kick of the drawn CSA.
 - The extracted input adds capacitance, so the ENC at tt reads 183.9 e- against 179.0 e- on the schematic, and the stretch row of 180 e- is missed.
 - The extracted layout adds 6.6 fF between in and the Ctest plate, mostly the fringe of the two units' plates, so a 0.5 V step injected 6% more than 50 fC at tt (net of the plate's coupling to pz, scratch deck on the extracted CSA). Every gain search at ff ended at code 0, and held at -40 C and 1.89 V the gain reached 10.43 mV/fC on one seed (tester, rows gain_fast_cold, gain_mismatch_fast_trim and gain_mismatch_fast_cold at d16cd8f). Ctest's units are now 4.70 um, sized on the extracted value, and 50 fC of test and of detector charge give peaks within 0.1% at tt (a scratch deck on the extracted CSA, in that record). The searches end at codes 2 to 5 over the corners and seeds (doc/attempts/gain_trim_room.md).

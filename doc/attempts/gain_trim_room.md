@@ -18,13 +18,13 @@ All three rows missed. Every search at ff ended at the lowest gain code, so the 
 
 ## Cause
 
-The extracted CSA adds 6.59 fF between in and the Ctest plate, mostly the fringe between the two units' plates that Magic writes as wiring beside the kit's own perimeter term (Cf and Cpz gain about 3.4 fF a unit the same way). The two 4.85 um units give 2 x 50.23 fF at tt, so the test pulse saw 107.05 fF against the 100 fF that the tester assumes. The 34 fF from the plate to pz takes back about 0.8 fF of that, as a charge into the PZ stage's summing node of opposite sign. A scratch deck on the channel fixture, 50 fC of test charge and then 50 fC of detector charge at the mid codes at tt on the extracted CSA, gave 519.3 and 489.2 mV, a ratio of 0.942. The test charge therefore read 6% high, and the searches ended two to three codes lower than they would with a true test charge.
+The extracted CSA adds 6.59 fF between in and the Ctest plate, mostly the fringe between the two units' plates that Magic writes as wiring beside the kit's own edge term (Cf and Cpz gain about 3.4 fF a unit the same way). The two 4.85 um units give 2 x 50.00 fF at tt (the kit's cap_mim_m3_1 model as the benches include it, by ngspice's AC current through one unit), so the test pulse saw 106.59 fF against the 100 fF that the tester assumes. The plate's other couplings (34 fF to pz and 32 fF to s in the present layout) take back a little of that. A scratch deck on the channel fixture, 50 fC of test charge and then 50 fC of detector charge at the mid codes at tt on the extracted CSA, gave 519.3 and 489.2 mV, a ratio of 0.942. The test charge therefore read 6% high, and the searches ended two to three codes lower than they would with a true test charge.
 
 ## Attempts
 
 ### 1. Ctest sized on its extracted value
 
-Ctest's two units were cut to 4.70 um (47.26 fF each at tt) in the schematic and the layout. The layout keeps the MIM array's pitch, and the units' top-plate stubs and bottom-contact straps follow the smaller unit. The extraction now gives 6.27 fF between in and plate, so Ctest is 100.80 fF, and 100.0 fF net of the coupling to pz. The same scratch deck gives 489.0 mV of test charge against 489.2 mV of detector charge (ratio 1.0004).
+Ctest's two units were cut to 4.70 um (47.05 fF each at tt, found the same way) in the schematic and the layout. The layout keeps the MIM array's pitch, and the units' top-plate stubs and bottom-contact straps follow the smaller unit. The extraction now gives 6.27 fF between in and plate, so Ctest is 100.36 fF at tt. The same scratch deck gives 489.0 mV of test charge against 489.2 mV of detector charge (ratio 1.0004).
 
 `signoff sim signoff/topcsa.toml tester` on this CSA (extracted, merged), and the `signoff run signoff/topcsa.toml` at commit b1e8a5b that the results table is generated from, give these codes and figures.
 
