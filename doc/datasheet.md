@@ -164,9 +164,9 @@ The charge gain into the shaper is N/C1, with C1 the PZ stage's feedback capacit
 
 That value rests on two terms. The first is the tolerance of the 50 fF cap_mim_m3_1 unit, which the kit's edge term makes wider than its area figure of +11.5/-11%: the model adds 0.15 um to the side of a unit at tt, 0.245 um at the high cap corner and 0.055 um at the low, so a 4.85 um unit moves by +15.8/-14.3% at the cap corners (57.89 and 42.83 fF) and a 4.70 um unit of Ctest by +15.9/-14.5% (54.53 and 40.25 fF, against 47.05 fF at tt). The second is the drawn Ctest's excess, the 6.27 fF that the layout adds between in and the plate. It is sized into Ctest at tt (Test pulse), but the extracted netlist holds it fixed over the cap corners, so Ctest moves by +14.9/-13.5% (115.3 and 86.8 fF, against 100.4 fF at tt). The unit values are from ngspice's AC current through single units, on a scratch deck that includes the kit's models as the benches do (not committed), and the 6.27 fF is from the extracted CSA that `make layout` writes.
 
-After trim the detector gain therefore spans 8.64 to 11.31 mV/fC over the four corners, from the peak at 100 fC of detector charge in the table of bench figures (linearity bench at the tester's codes, extracted CSA, commit b1e8a5b): 9.90 at tt, 8.64 at ss_cold, 8.65 at ss_hot and 11.31 mV/fC at ff_hot. The slow corners carry the passives high and the fast corners low. Against tt, these peaks follow Ctest's ratio to its value at tt times the held gain of test charge in the results table within 0.4%. A system that needs absolute charge calibrates each channel with a known source.
+After trim the detector gain therefore spans 8.64 to 11.31 mV/fC over the four corners, from the peak at 100 fC of detector charge in the table of bench figures (linearity bench at the tester's codes, extracted CSA, commit b1e8a5b): 9.90 at tt, 8.64 at ss_cold, 8.65 at ss_hot and 11.31 mV/fC at ff_hot. The slow corners carry the passives high and the fast corners low. Against tt, these peaks follow Ctest's ratio to its value at tt times the held gain of test charge in the results table within 0.4% (computed from the figures above, not a run). A system that needs absolute charge calibrates each channel with a known source.
 
-C1's 4.85 um units and Ctest's 4.70 um units move alike within 0.15% at the cap corners (from the unit values above), and with the fixed 6.27 fF Ctest/C1 moves by -0.7% at the high cap corner and +0.9% at the low. The pulse bench, with 50 fC of test charge at the mid codes and no trim, therefore spreads little over the corners (the function row of the results table). At tt the trimmed detector gain equals the trimmed gain of test charge within 0.1% (Output pulse), because Ctest's units are sized on the extracted layout, while C1 in the schematic PZ stage gains no fringe.
+C1's 4.85 um units and Ctest's 4.70 um units move alike within 0.15% at the cap corners (from the unit values above), and with the fixed 6.27 fF Ctest/C1 moves by -0.7% at the high cap corner and +0.9% at the low (computed from the same values). The pulse bench, with 50 fC of test charge at the mid codes and no trim, therefore spreads little over the corners (the function row of the results table). At tt the trimmed detector gain equals the trimmed gain of test charge within 0.1% (Output pulse), because Ctest's units are sized on the extracted layout, while C1 in the schematic PZ stage gains no fringe.
 
 ## Noise
 
